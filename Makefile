@@ -1,0 +1,39 @@
+# SAGREL link
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/sagrel.toml
+CORNER ?= typical
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists link test tcltest signoff clean
+.PHONY: prbs7 save1010 offset startup loop prbs7_400 rx
+
+all: netlists
+
+# netlist xschem leaves
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch | build/netlist
+	@mkdir -p $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+build/netlist:
+	mkdir -p $@
+
+# one bench at one corner
+prbs7 save1010 offset startup loop prbs7_400 rx: netlists
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+link: netlists
+	signoff sim $(CONFIG) prbs7 --corner typical
+
+tcltest:
+	tclsh tests/all.tcl
+
+test: netlists tcltest
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+* SAGREL link with its test lines
+* The two pi lines stand for SoC wiring that the specification defines by
+* its capacitance and resistance, so they are ideal elements of the bench.
+.subckt link d rc_en near_p near_n far_p far_n rxout vdd_drv vdd_tx vdd_rx vss
+
+* transmitter core
+xtx d rc_en near_p near_n vdd_drv vdd_tx vss txcore
+
+* line p, 1 pF - 500 ohm - 1 pF
+cnear_p near_p vss 1p
+rline_p near_p far_p 500
+cfar_p far_p vss 1p
+
+* line n, 1 pF - 500 ohm - 1 pF
+cnear_n near_n vss 1p
+rline_n near_n far_n 500
+cfar_n far_n vss 1p
+
+* receiver at the far end
+xrx far_p far_n rxout vdd_rx vss rx
+
+* rxout load: one standard-cell input and 10 fF of wire
+xload load_y rxout vdd_rx vss sg13g2_inv_1
+cwire rxout vss 10f
+.ends link
