@@ -16,7 +16,7 @@ netlists: $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch | build/netlist
 	@mkdir -p $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/netlist $<
+	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -n -s -q -x -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 build/netlist:
