@@ -2,6 +2,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/sagrel.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -32,8 +33,12 @@ link: netlists
 tcltest:
 	tclsh tests/all.tcl
 
-test: netlists tcltest
-	signoff run $(CONFIG)
+# run the tcltests and every sign-off configuration, then fail on either
+test: netlists
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
 
 clean:
 	rm -rf build
