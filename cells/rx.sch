@@ -1,0 +1,126 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=in_p}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=in_n}
+C {opin.sym} -200 80 0 0 {name=p3 lab=rxout}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=vdd_rx}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MFP w=12u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 130 0 1 {name=l1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 70 0 1 {name=l2 sig_type=std_logic lab=fol_p}
+C {lab_pin.sym} 80 100 0 0 {name=l3 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 120 100 0 1 {name=l4 sig_type=std_logic lab=fol_p}
+T {12u/0.3u: weak inversion keeps fol_p near mid-supply, 1.2 mV sigma} 160 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=MFN w=12u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 330 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 270 0 1 {name=l6 sig_type=std_logic lab=fol_n}
+C {lab_pin.sym} 80 300 0 0 {name=l7 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 120 300 0 1 {name=l8 sig_type=std_logic lab=fol_n}
+T {matched to MFP, body tied to source} 160 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=MSP w=0.4u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 130 0 1 {name=l9 sig_type=std_logic lab=fol_p}
+C {lab_pin.sym} 520 70 0 1 {name=l10 sig_type=std_logic lab=vdd_rx}
+C {lab_pin.sym} 480 100 0 0 {name=l11 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 520 100 0 1 {name=l12 sig_type=std_logic lab=vdd_rx}
+T {0.4u/1.5u: strong inversion, low gm against the bias loop} 560 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=MSN w=0.4u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 330 0 1 {name=l13 sig_type=std_logic lab=fol_n}
+C {lab_pin.sym} 520 270 0 1 {name=l14 sig_type=std_logic lab=vdd_rx}
+C {lab_pin.sym} 480 300 0 0 {name=l15 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 520 300 0 1 {name=l16 sig_type=std_logic lab=vdd_rx}
+T {matched to MSP} 560 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MKP w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 130 0 1 {name=l17 sig_type=std_logic lab=fol_p}
+C {lab_pin.sym} 920 70 0 1 {name=l18 sig_type=std_logic lab=vdd_rx}
+C {lab_pin.sym} 880 100 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 100 0 1 {name=l20 sig_type=std_logic lab=vdd_rx}
+T {0.3u/2u: floor current, keeps followers alive when bias is high} 960 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MKN w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 330 0 1 {name=l21 sig_type=std_logic lab=fol_n}
+C {lab_pin.sym} 920 270 0 1 {name=l22 sig_type=std_logic lab=vdd_rx}
+C {lab_pin.sym} 880 300 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 300 0 1 {name=l24 sig_type=std_logic lab=vdd_rx}
+T {matched to MKP} 960 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=MPT w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 130 0 1 {name=l25 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 1320 70 0 1 {name=l26 sig_type=std_logic lab=vdd_rx}
+C {lab_pin.sym} 1280 100 0 0 {name=l27 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1320 100 0 1 {name=l28 sig_type=std_logic lab=vdd_rx}
+T {4u/0.13u: PMOS tail, short L for headroom at 1.08 V} 1360 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=MP1 w=2.5u l=0.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 330 0 1 {name=l29 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1320 270 0 1 {name=l30 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 1280 300 0 0 {name=l31 sig_type=std_logic lab=fol_n}
+C {lab_pin.sym} 1320 300 0 1 {name=l32 sig_type=std_logic lab=vdd_rx}
+T {2.5u/0.16u: 3.5 mV sigma, PMOS pair carries the weak side} 1360 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 300 0 0 {name=MP2 w=2.5u l=0.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 330 0 1 {name=l33 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1720 270 0 1 {name=l34 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 1680 300 0 0 {name=l35 sig_type=std_logic lab=fol_p}
+C {lab_pin.sym} 1720 300 0 1 {name=l36 sig_type=std_logic lab=vdd_rx}
+T {matched to MP1} 1760 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=MN1 w=1u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 470 0 1 {name=l37 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1320 530 0 1 {name=l38 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 1280 500 0 0 {name=l39 sig_type=std_logic lab=fol_n}
+C {lab_pin.sym} 1320 500 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {1u/0.25u: NMOS pair, area set by offset against fol_p load} 1360 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=MN2 w=1u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 470 0 1 {name=l41 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1720 530 0 1 {name=l42 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 1680 500 0 0 {name=l43 sig_type=std_logic lab=fol_p}
+C {lab_pin.sym} 1720 500 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {matched to MN1} 1760 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 700 0 0 {name=MNT w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 670 0 1 {name=l45 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 1320 730 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 700 0 0 {name=l47 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1320 700 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {2u/0.13u: NMOS tail, short L for headroom at 1.08 V} 1360 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MPO w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 330 0 1 {name=l49 sig_type=std_logic lab=rxout}
+C {lab_pin.sym} 2120 270 0 1 {name=l50 sig_type=std_logic lab=vdd_rx}
+C {lab_pin.sym} 2080 300 0 0 {name=l51 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2120 300 0 1 {name=l52 sig_type=std_logic lab=vdd_rx}
+T {1u/0.13u: output inverter, drives one cell input and 10 fF} 2160 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 500 0 0 {name=MNO w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 470 0 1 {name=l53 sig_type=std_logic lab=rxout}
+C {lab_pin.sym} 2120 530 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 500 0 0 {name=l55 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2120 500 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {0.5u/0.13u: trip near the Bazes balance point} 2160 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 850 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 100 820 0 0 {name=l57 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 100 880 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 250 850 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 250 820 0 0 {name=l59 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 250 880 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 850 0 0 {name=C3 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 400 820 0 0 {name=l61 sig_type=std_logic lab=fol_p}
+C {lab_pin.sym} 400 880 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 550 850 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 550 820 0 0 {name=l63 sig_type=std_logic lab=fol_n}
+C {lab_pin.sym} 550 880 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 850 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 700 820 0 0 {name=l65 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 700 880 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 850 850 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 850 820 0 0 {name=l67 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 850 880 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 850 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 820 0 0 {name=l69 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 1000 880 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1150 850 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1150 820 0 0 {name=l71 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1150 880 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 850 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1300 820 0 0 {name=l73 sig_type=std_logic lab=rxout}
+C {lab_pin.sym} 1300 880 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {Estimated wire loads. fol_p and fol_n include the follower n-well.} 100 950 0 0 0.2 0.2 {}

@@ -1,0 +1,77 @@
+#!/usr/bin/env tclsh
+# PRBS7 link measurement
+
+source [file join [file dirname [info script]] linkmeas.tcl]
+
+proc usage {} {
+    return "usage: tclsh scripts/measure_link.tcl --period T --warmup N --bits FILE \[--wave FILE\]"
+}
+
+# Read the options into a dict
+proc options {arguments} {
+    set given [dict create]
+    foreach {name value} $arguments {
+        if {$name ni {--period --warmup --bits --wave}} {
+            linkmeas::fail "unknown option '$name'\n[usage]"
+        }
+        if {$value eq ""} {
+            linkmeas::fail "option $name needs a value\n[usage]"
+        }
+        dict set given $name $value
+    }
+    foreach name {--period --warmup --bits} {
+        if {![dict exists $given $name]} {
+            linkmeas::fail "option $name is missing\n[usage]"
+        }
+    }
+    if {![string is integer -strict [dict get $given --warmup]]} {
+        linkmeas::fail "--warmup '[dict get $given --warmup]' is not a whole number"
+    }
+    if {![dict exists $given --wave]} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            linkmeas::fail "SIGNOFF_DIR is not set and no --wave is given"
+        }
+        dict set given --wave [file join $::env(SIGNOFF_DIR) link.txt]
+    }
+    return $given
+}
+
+proc main {arguments} {
+    set given [options $arguments]
+    set period [linkmeas::seconds [dict get $given --period]]
+    set warmup [dict get $given --warmup]
+
+    # read the inputs
+    set bits [linkmeas::read_bits [dict get $given --bits]]
+    puts "measure_link: [llength $bits] bits from [dict get $given --bits], $warmup of them warm-up"
+    set wave [linkmeas::read_wave [dict get $given --wave]]
+    puts "measure_link: [llength [dict get $wave column time]] rows from [dict get $wave path]"
+
+    # measure and print the figures
+    set result [linkmeas::link $wave $bits $warmup $period]
+    foreach name {errors bits} {
+        puts "$name = [dict get $result $name]"
+    }
+    foreach name {charge_pc q_drv_pc q_tx_pc q_rx_pc swing_min_mv swing_max_mv delay_ns setup_ns hold_ns} {
+        puts [format "%s = %.5g" $name [dict get $result $name]]
+    }
+
+    # A transition that reaches rxout a full bit late is read by the next
+    # capture edge, so the run is refused rather than trusted.
+    set late [dict get $result late]
+    if {[llength $late] > 0} {
+        set listed {}
+        foreach {bit delay} [lrange $late 0 9] {
+            lappend listed "bit $bit [linkmeas::ns $delay] ns"
+        }
+        linkmeas::fail "[expr {[llength $late] / 2}] transitions reach rxout a bit period or more late ([join $listed {, }])"
+    }
+}
+
+if {[catch {main $argv} message options]} {
+    if {[dict get $options -errorcode] ne "LINKMEAS"} {
+        set message [dict get $options -errorinfo]
+    }
+    puts stderr "measure_link: $message"
+    exit 1
+}
