@@ -16,7 +16,8 @@ rdata dsrc d 50
 rclock csrc clk 50
 cclock clk 0 10f
 
-.save v(clk) v(d) v(rxout) v(far_p) v(far_n) v(vdd_tx) i(vdrv) i(vtx) i(vrx)
+.save v(clk) v(d) v(rxout) v(far_p) v(far_n) v(near_p) v(near_n) v(vdd_tx)
++ i(vdrv) i(vtx) i(vrx)
 .tran 10p 684n
 
 .control
@@ -30,6 +31,6 @@ let i_tx = -i(vtx)
 let i_rx = -i(vrx)
 set wr_singlescale
 set wr_vecnames
-wrdata link.txt clk d vdd rxout far_p far_n i_drv i_tx i_rx
+wrdata link.txt clk d vdd rxout far_p far_n i_drv i_tx i_rx near_p near_n
 .endc
 .end

@@ -60,15 +60,16 @@ let delay_ns = max(delay_fall_ns, delay_rise_ns)
 meas tran step_charge integ i(vcap_p) from=9.9n to=15n
 let cin_ff = -1e15 * step_charge / 0.01
 
-* sweep for the gain at the balance point
-dc vgain_p 0.18 0.22 0.1m
-let slope = abs(deriv(v(xgain.out)))
-meas dc slope_max max slope
-let gain_db = db(slope_max)
-
 echo "rx bench figures"
 print rx_current_ua rx_current_max_ua
 print delay_rise_ns delay_fall_ns delay_ns
-print cin_ff gain_db
+print cin_ff
+
+* sweep for the gain at the balance point
+dc vgain_p 0.1 0.3 0.1m
+let slope = abs(deriv(v(xgain.out)))
+meas dc slope_max max slope
+let gain_db = db(slope_max)
+print gain_db
 .endc
 .end

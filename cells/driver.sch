@@ -28,24 +28,24 @@ C {lab_pin.sym} 320 -30 0 0 {name=l6 sig_type=std_logic lab=line}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {3u/0.13u, ng=2: pull-down, line low within a bit} 370 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNA1 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNA1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l9 sig_type=std_logic lab=pass_off}
 C {lab_pin.sym} 620 -30 0 0 {name=l10 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=up_s1}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {0.6u: four-high stack} 670 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNA2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1u: four-high stack, pull-up on 0.1 ns after pass_off} 670 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNA2 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l13 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 920 -30 0 0 {name=l14 sig_type=std_logic lab=up_s1}
 C {lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=up_s2}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {0.3u: small gate on the weak sense node} 970 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNA3 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.6u: smaller gate on the weak sense node} 970 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNA3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l17 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1220 -30 0 0 {name=l18 sig_type=std_logic lab=up_s2}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=up_s3}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MNA4 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MNA4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l21 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1520 -30 0 0 {name=l22 sig_type=std_logic lab=up_s3}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 sig_type=std_logic lab=vss}
@@ -71,17 +71,17 @@ C {lab_pin.sym} 880 200 0 0 {name=l37 sig_type=std_logic lab=a}
 C {lab_pin.sym} 920 230 0 0 {name=l38 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 920 170 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 200 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNU w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNU w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 0 {name=l41 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 1220 170 0 0 {name=l42 sig_type=std_logic lab=up_gate}
 C {lab_pin.sym} 1220 230 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MPU w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MPU w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 200 0 0 {name=l45 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 1520 230 0 0 {name=l46 sig_type=std_logic lab=up_gate}
 C {lab_pin.sym} 1520 170 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 200 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {2u: raises the pull-up gate in about 50 ps} 1570 240 0 0 0.2 0.2 {}
+T {2.5u: raises the pull-up gate in about 50 ps} 1570 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l49 sig_type=std_logic lab=pass_off}
 C {lab_pin.sym} 20 370 0 0 {name=l50 sig_type=std_logic lab=pass_on_local}

@@ -305,6 +305,7 @@ proc linkmeas::link {wave bits warmup period} {
     set output_edges [crossings $times $rxout $half]
     set delay -Inf
     set late {}
+    set missing {}
     for {set k $warmup} {$k < $count} {incr k} {
         set bit [lindex $bits $k]
         if {$bit == [lindex $bits $k-1]} {
@@ -319,7 +320,8 @@ proc linkmeas::link {wave bits warmup period} {
         }
         set output [next_crossing $output_edges $direction $input]
         if {$output eq ""} {
-            fail "rxout does not follow the d edge of bit $k at [ns $input] ns"
+            lappend missing $k $input
+            continue
         }
         set this [expr {$output - $input}]
         if {$this >= $period + $late_margin} {
@@ -329,7 +331,7 @@ proc linkmeas::link {wave bits warmup period} {
             set delay $this
         }
     }
-    if {$delay == -Inf} {
+    if {$delay == -Inf && [llength $missing] == 0} {
         fail "the measured bits hold no transition, so no delay can be measured"
     }
 
@@ -350,7 +352,7 @@ proc linkmeas::link {wave bits warmup period} {
             set hold [expr {min($hold, [lindex $output_times $index+1] - $sample)}]
         }
     }
-    if {$setup == Inf || $hold == Inf} {
+    if {($setup == Inf || $hold == Inf) && [llength $missing] == 0} {
         fail "rxout has no transition on one side of the sample instants"
     }
 
@@ -372,6 +374,7 @@ proc linkmeas::link {wave bits warmup period} {
     dict set result setup_ns [expr {$setup * 1e9}]
     dict set result hold_ns [expr {$hold * 1e9}]
     dict set result late $late
+    dict set result missing $missing
     return $result
 }
 

@@ -49,11 +49,24 @@ proc main {arguments} {
 
     # measure and print the figures
     set result [linkmeas::link $wave $bits $warmup $period]
+    set missing [dict get $result missing]
     foreach name {errors bits} {
         puts "$name = [dict get $result $name]"
     }
-    foreach name {charge_pc q_drv_pc q_tx_pc q_rx_pc swing_min_mv swing_max_mv delay_ns setup_ns hold_ns} {
+    set names {charge_pc q_drv_pc q_tx_pc q_rx_pc swing_min_mv swing_max_mv}
+    if {[llength $missing] == 0} {
+        lappend names delay_ns setup_ns hold_ns
+    }
+    foreach name $names {
         puts [format "%s = %.5g" $name [dict get $result $name]]
+    }
+
+    # Print the figures that can be measured before refusing a run whose
+    # rxout misses a d edge, so that the log shows how the link failed.
+    if {[llength $missing] > 0} {
+        lassign $missing bit time
+        set count [expr {[llength $missing] / 2}]
+        linkmeas::fail "rxout does not follow the d edge of bit $bit at [linkmeas::ns $time] ns ($count transitions without an rxout edge), so no delay is printed"
     }
 
     # A transition that reaches rxout a full bit late is read by the next

@@ -214,8 +214,14 @@ test capture-1.7 {rxout missing fails} -body {
 test capture-1.8 {inverted rxout fails the run} -body {
     # Every rxout edge trails the opposite d edge, so the last rising d
     # edge finds no rising rxout edge after it.
-    measured [link_wave inverted flip [lsearch -all [prbs_bits] *]]
-} -returnCodes error -match glob -result {rxout does not follow the d edge of bit 128*}
+    set result [measured [link_wave inverted flip [lsearch -all [prbs_bits] *]]]
+    list [dict get $result errors] [lindex [dict get $result missing] 0]
+} -result {127 128}
+
+test capture-1.9 {stuck rxout prints its errors and fails} -body {
+    lassign [measure --wave [link_wave stuck_errors rise 1e-3 fall 1e-3]] code output
+    list $code [figure $output errors] [regexp {delay_ns} $output] [regexp {(\d+) transitions without an rxout edge} $output -> count] $count
+} -result {1 64 0 1 64}
 
 # supply charge
 test charge-2.1 {100 uA on vdd_drv is 0.5 pC per bit} -body {
