@@ -24,13 +24,13 @@ C {lab_pin.sym} 120 270 0 1 {name=l6 sig_type=std_logic lab=fol_n}
 C {lab_pin.sym} 80 300 0 0 {name=l7 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 120 300 0 1 {name=l8 sig_type=std_logic lab=fol_n}
 T {matched to MFP, body tied to source} 160 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=MSP w=0.4u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=MSP w=0.2u l=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 130 0 1 {name=l9 sig_type=std_logic lab=fol_p}
 C {lab_pin.sym} 520 70 0 1 {name=l10 sig_type=std_logic lab=vdd_rx}
 C {lab_pin.sym} 480 100 0 0 {name=l11 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 520 100 0 1 {name=l12 sig_type=std_logic lab=vdd_rx}
-T {0.4u/1.5u: strong inversion, low gm against the bias loop} 560 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=MSN w=0.4u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.2u/0.75u: strong inversion against the bias loop, small gate on bias} 560 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=MSN w=0.2u l=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 330 0 1 {name=l13 sig_type=std_logic lab=fol_n}
 C {lab_pin.sym} 520 270 0 1 {name=l14 sig_type=std_logic lab=vdd_rx}
 C {lab_pin.sym} 480 300 0 0 {name=l15 sig_type=std_logic lab=bias}
