@@ -37,7 +37,9 @@ findings 11 and 12.
      - serious
      - Matched PMOS source followers ahead of the core.
      - ``rx`` at every corner prints current, gain, input capacitance and
-       delay. Every link testbench keeps the receiver on the far ends.
+       delay, and the project row ``rx_current`` holds the current to the
+       plan's 40 uA in every sign-off run. Every link testbench keeps the
+       receiver on the far ends.
    * - 4
      - The pass gates are still on when a driver turns on, so current flows
        from vdd_drv through the pass gate into the other pull-down.
@@ -51,9 +53,10 @@ findings 11 and 12.
      - serious
      - Bit k is sampled on rxout at t_k + T, the self-test capture edge, and
        the setup and hold margins are printed.
-     - tcltest cases in ``tests/linkmeas.test``: delays of 1.1 ns and 2.4 ns
-       give no errors, one flipped bit gives one error, a delay of T + 0.1 ns
-       fails and a missing rxout fails.
+     - tcltest cases ``capture-1.1`` to ``capture-1.9`` in
+       ``tests/measure_link.test``. Delays of 1.1 ns and 2.4 ns give no
+       errors, one flipped bit gives one error, a delay of T + 0.1 ns fails
+       and a missing rxout fails.
    * - 6
      - A stuck-at-0 rxout seeds the all-zero lock-up state, so a dead link
        passes the self-test. A checker seeded during start-up can fail a
@@ -110,3 +113,5 @@ findings 11 and 12.
        ground (about 1 uA), so the loop tops the line up several times while
        the ripple is measured.
      - ``loop`` at every corner prints the ripple and the number of top-ups.
+       With the load in place the ripple row is missed at every corner, and
+       it stays on the list of open items.

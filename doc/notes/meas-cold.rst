@@ -1,10 +1,9 @@
 PRBS7 errors at the cold corner
 ===============================
 
-At the cold corner (ss, 1.08 V, 0 C) the PRBS7 link reads 8 of its 127 bits
-wrong. Every error is a rising bit that follows three or more zeros (bits 14,
-20, 26, 32, 42, 68, 74 and 101). This row is unmet at cold.
-
+At the cold corner (ss, 1.08 V, 0 C) the PRBS7 link read 8 of its 127 bits
+wrong with the first receiver follower sources. Every error is a rising bit that follows three or more zeros (bits 14,
+20, 26, 32, 42, 68, 74 and 101). 
 What was seen
 -------------
 
@@ -32,9 +31,12 @@ only 9 uA, against 16 uA at typical.
 Fix
 ---
 
-The fixes of the slow-corner delay apply here too (a shorter window at slow
-process, and more receiver bandwidth for rising edges at 0 C). The cold corner
-must pass again before the corners count as closed.
+The receiver's follower current sources were resized to 0.2u/0.75u, which
+raises the follower current at cold and speeds up the rising edge. The cold
+run now reads no errors in 127 bits, with a worst delay of 4.62 ns and a setup
+margin of 0.38 ns at the capture edge. That margin is thin, and the fixes of
+the slow-corner delay (a shorter window at slow process, and more receiver
+bandwidth for rising edges at 0 C) apply here too.
 
 Run
 ---

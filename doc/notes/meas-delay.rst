@@ -43,8 +43,10 @@ Fix
 ---
 
 The window at slow must be cut first, as the budget plans, and the receiver's
-rising edge must be made faster. Neither fix is made here. The figures must
-be measured again once the transmitter and receiver cells change.
+rising edge must be made faster. Neither fix is made yet. After the receiver's
+follower sources were resized to 0.2u/0.75u, the same runs read 3.44 ns at
+slow, 2.11 ns at typical and 1.46 ns at fast, so the row is still unmet and
+stays on the list of open items.
 
 Run
 ---

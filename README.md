@@ -24,7 +24,41 @@ figure that matters is supply charge per bit.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem leaves with junction
+areas and estimated wire loads, ideal pi lines as the specification defines
+them). None comes from an extracted layout or the model yet, because the
+driver core is not drawn and the model is not built. Each column is one run of
+`signoff sim signoff/sagrel.toml BENCH --corner CORNER`, where BENCH is the
+testbench named in the first column. The offset is the sigma of 50
+fixed-seed mismatch samples (`--samples 50 --at vdd=1.08`).
+
+| Figure (testbench) | Limit | typical | slow | fast | cold |
+|---|---|---|---|---|---|
+| PRBS7 errors at 200 Mb/s (prbs7) | 0 | 0 | 0 | 0 | 0 |
+| Bits compared (prbs7) | at least 127 | 127 | 127 | 127 | 127 |
+| Supply charge per bit, pC (prbs7) | 1.4 at typical | 0.493 | 0.423 | 0.590 | 0.437 |
+| vdd_drv, vdd_tx, vdd_rx charge per bit, pC (prbs7) | | 0.293, 0.109, 0.090 | 0.278, 0.095, 0.050 | 0.284, 0.127, 0.178 | 0.295, 0.094, 0.047 |
+| Far-end swing, mV (prbs7) | 200 to 550 | 445 to 451 | 420 to 451 | 415 to 418 | 422 to 491 |
+| Delay d to rxout, ns (prbs7) | 2.0 at slow | 2.11 | **3.44** | 1.46 | 4.62 |
+| Setup and hold margin at the capture edge, ns (prbs7) | | 2.89, 2.00 | 1.56, 3.27 | 3.54, 1.40 | 0.38, 4.19 |
+| Saving of recycling, 1010 (save1010) | 20% at typical, 12% | 20.8% | 25.3% | 13.7% | 26.4% |
+| Stretch saving (save1010) | 25% at typical | **20.8%** | | | |
+| PRBS7 errors at 400 Mb/s (prbs7_400) | 0 at typical | 0 | | | |
+| Receiver offset sigma at 1.08 V, mV (offset) | 10 | 6.5 | | | |
+| Receiver start-up, ns (startup) | 500 | 1.6 | 6.6 | 1.0 | 54 |
+| Far-end ripple after cut-off, mV (loop) | 10 | **98** | **120** | **72** | **94** |
+| Receiver current, uA (rx) | 40, project row | 15.0 | 7.9 | 31.6 | 8.3 |
+| Receiver delay, ns (rx) | | 0.57 | 1.08 | 0.41 | 1.82 |
+| Receiver input capacitance, fF (rx) | | 8.7 | 8.9 | 8.5 | 9.2 |
+| Receiver gain, dB (rx) | | 26.5 | 26.2 | 26.2 | 29.0 |
+
+Figures in bold miss their limit, and every miss is an open item in
+`signoff/pending` with its reason. The delay row is judged at the slow corner
+only and the stretch rows at typical only. At typical the recycling saves
+20.8% of the supply charge of the same circuit with `rc_en` low (0.901 pC
+against 1.138 pC per bit on the 1010 pattern), so the 20% row is met. The
+saving at the fast corner is lowest because the receiver current, which
+recycling cannot save, is largest there.
 
 ## Using the project
 
