@@ -134,3 +134,168 @@ T {pull-down gate wire} 970 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l85 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 1200 630 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {hold path} -300 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MRP1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 800 0 0 {name=l87 sig_type=std_logic lab=down_gate}
+C {lab_pin.sym} 20 830 0 0 {name=l88 sig_type=std_logic lab=release_s1}
+C {lab_pin.sym} 20 770 0 0 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 800 0 0 {name=l90 sig_type=std_logic lab=vdd}
+T {0.3u: series with the weak device, no delay of its own} 70 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=MRP2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 800 0 0 {name=l91 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 320 830 0 0 {name=l92 sig_type=std_logic lab=release_s2}
+C {lab_pin.sym} 320 770 0 0 {name=l93 sig_type=std_logic lab=release_s1}
+C {lab_pin.sym} 320 800 0 0 {name=l94 sig_type=std_logic lab=vdd}
+T {0.3u: as MRP1} 370 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MRP3 w=0.15u l=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 800 0 0 {name=l95 sig_type=std_logic lab=up_gate}
+C {lab_pin.sym} 620 830 0 0 {name=l96 sig_type=std_logic lab=release}
+C {lab_pin.sym} 620 770 0 0 {name=l97 sig_type=std_logic lab=release_s2}
+C {lab_pin.sym} 620 800 0 0 {name=l98 sig_type=std_logic lab=vdd}
+T {0.15u/1.6u: weak, so a small C4 delays the end of the sample} 670 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=MRN1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 800 0 0 {name=l99 sig_type=std_logic lab=up_gate}
+C {lab_pin.sym} 920 770 0 0 {name=l100 sig_type=std_logic lab=release}
+C {lab_pin.sym} 920 830 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 800 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {0.3u: sample starts with the pull-up} 970 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MRN2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 800 0 0 {name=l103 sig_type=std_logic lab=down_gate}
+C {lab_pin.sym} 1220 770 0 0 {name=l104 sig_type=std_logic lab=release}
+C {lab_pin.sym} 1220 830 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 800 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {0.15u: the sample also tracks a low line} 1270 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MRN3 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 800 0 0 {name=l107 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1520 770 0 0 {name=l108 sig_type=std_logic lab=release}
+C {lab_pin.sym} 1520 830 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 800 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {0.15u: and a line below the trip point} 1570 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 0 970 0 0 {name=l111 sig_type=std_logic lab=release}
+C {lab_pin.sym} 0 1030 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {4 fF: sample ends 1 to 2.6 ns past the cut-off, little charge per edge} 70 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=MSP w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1000 0 0 {name=l113 sig_type=std_logic lab=release}
+C {lab_pin.sym} 320 1030 0 0 {name=l114 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 320 970 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 1000 0 0 {name=l116 sig_type=std_logic lab=vdd}
+T {0.6u/0.3u: sharp sample edge on a slow input} 370 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MSN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1000 0 0 {name=l117 sig_type=std_logic lab=release}
+C {lab_pin.sym} 620 970 0 0 {name=l118 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 620 1030 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1000 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {with MSP} 670 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=MCP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 1000 0 0 {name=l121 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 920 1030 0 0 {name=l122 sig_type=std_logic lab=sample_b}
+C {lab_pin.sym} 920 970 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1000 0 0 {name=l124 sig_type=std_logic lab=vdd}
+T {0.3u/0.15u: dummy edge follows the switch edge} 970 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MCN w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1000 0 0 {name=l125 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 1220 970 0 0 {name=l126 sig_type=std_logic lab=sample_b}
+C {lab_pin.sym} 1220 1030 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1000 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {with MCP} 1270 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MS w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1200 0 0 {name=l129 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 20 1170 0 0 {name=l130 sig_type=std_logic lab=line}
+C {lab_pin.sym} 20 1230 0 0 {name=l131 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 20 1200 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {1u: still conducts at a 0.49 V line and 1.08 V} 70 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MSD w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1200 0 0 {name=l133 sig_type=std_logic lab=sample_b}
+C {lab_pin.sym} 320 1170 0 0 {name=l134 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 320 1230 0 0 {name=l135 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 320 1200 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {0.5u: dummy, cancels most of the switch charge} 370 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1400 0 0 {name=MSL w=0.15u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 1400 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 1370 0 0 {name=l138 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1520 1430 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 1400 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {0.15u/0.3u, off: DC path for the store, under 1 mV of droop in 350 ns} 1570 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=C5 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1170 0 0 {name=l141 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 600 1230 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {6u x 6u MIM: a few mV of switch charge} 670 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MHA w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 1200 0 0 {name=l143 sig_type=std_logic lab=line}
+C {lab_pin.sym} 920 1170 0 0 {name=l144 sig_type=std_logic lab=hold_d}
+C {lab_pin.sym} 920 1230 0 0 {name=l145 sig_type=std_logic lab=hold_s}
+C {lab_pin.sym} 920 1200 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {1u/1u: pair in weak inversion at the held level} 970 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MHB w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1200 0 0 {name=l147 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1220 1170 0 0 {name=l148 sig_type=std_logic lab=hold_gate}
+C {lab_pin.sym} 1220 1230 0 0 {name=l149 sig_type=std_logic lab=hold_s}
+C {lab_pin.sym} 1220 1200 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {matches MHA} 1270 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MHT1 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1600 0 0 {name=l151 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 1570 0 0 {name=l152 sig_type=std_logic lab=hold_s}
+C {lab_pin.sym} 20 1630 0 0 {name=l153 sig_type=std_logic lab=hold_t1}
+C {lab_pin.sym} 20 1600 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {0.15u/1u: tail and enable, about 1 uA} 70 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1600 0 0 {name=MHT2 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1600 0 0 {name=l155 sig_type=std_logic lab=b}
+C {lab_pin.sym} 320 1570 0 0 {name=l156 sig_type=std_logic lab=hold_t1}
+C {lab_pin.sym} 320 1630 0 0 {name=l157 sig_type=std_logic lab=hold_t2}
+C {lab_pin.sym} 320 1600 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {as MHT1} 370 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MHT3 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1600 0 0 {name=l159 sig_type=std_logic lab=pass_off}
+C {lab_pin.sym} 620 1570 0 0 {name=l160 sig_type=std_logic lab=hold_t2}
+C {lab_pin.sym} 620 1630 0 0 {name=l161 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1600 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {as MHT1} 670 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1600 0 0 {name=MHL w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 1600 0 0 {name=l163 sig_type=std_logic lab=hold_d}
+C {lab_pin.sym} 920 1630 0 0 {name=l164 sig_type=std_logic lab=hold_d}
+C {lab_pin.sym} 920 1570 0 0 {name=l165 sig_type=std_logic lab=vdd_drv}
+C {lab_pin.sym} 920 1600 0 0 {name=l166 sig_type=std_logic lab=vdd_drv}
+T {0.15u/1u: mirror load, on vdd_drv to match the hold device} 970 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1600 0 0 {name=MHM w=0.155u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 1600 0 0 {name=l167 sig_type=std_logic lab=hold_d}
+C {lab_pin.sym} 1220 1630 0 0 {name=l168 sig_type=std_logic lab=hold_gate}
+C {lab_pin.sym} 1220 1570 0 0 {name=l169 sig_type=std_logic lab=vdd_drv}
+C {lab_pin.sym} 1220 1600 0 0 {name=l170 sig_type=std_logic lab=vdd_drv}
+T {0.155u: 3 % over MHL, so the hold device is off at a balanced pair} 1270 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1600 0 0 {name=MHP w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 1600 0 0 {name=l171 sig_type=std_logic lab=sample_b}
+C {lab_pin.sym} 1520 1630 0 0 {name=l172 sig_type=std_logic lab=hold_d}
+C {lab_pin.sym} 1520 1570 0 0 {name=l173 sig_type=std_logic lab=hold_gate}
+C {lab_pin.sym} 1520 1600 0 0 {name=l174 sig_type=std_logic lab=vdd_drv}
+T {0.15u: presets the output while the sample tracks} 1570 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MH w=0.22u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1800 0 0 {name=l175 sig_type=std_logic lab=hold_gate}
+C {lab_pin.sym} 20 1830 0 0 {name=l176 sig_type=std_logic lab=line}
+C {lab_pin.sym} 20 1770 0 0 {name=l177 sig_type=std_logic lab=hold_src}
+C {lab_pin.sym} 20 1800 0 0 {name=l178 sig_type=std_logic lab=vdd_drv}
+T {0.22u/1u: a few uA at most, so a sampling error cannot pump the line} 70 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=MHU1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1800 0 0 {name=l179 sig_type=std_logic lab=a}
+C {lab_pin.sym} 320 1830 0 0 {name=l180 sig_type=std_logic lab=hold_gate}
+C {lab_pin.sym} 320 1770 0 0 {name=l181 sig_type=std_logic lab=vdd_drv}
+C {lab_pin.sym} 320 1800 0 0 {name=l182 sig_type=std_logic lab=vdd_drv}
+T {0.15u: hold device off while the line is low or shared} 370 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=MHU2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1800 0 0 {name=l183 sig_type=std_logic lab=b}
+C {lab_pin.sym} 620 1830 0 0 {name=l184 sig_type=std_logic lab=hold_gate}
+C {lab_pin.sym} 620 1770 0 0 {name=l185 sig_type=std_logic lab=vdd_drv}
+C {lab_pin.sym} 620 1800 0 0 {name=l186 sig_type=std_logic lab=vdd_drv}
+T {as MHU1} 670 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=MHU3 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 1800 0 0 {name=l187 sig_type=std_logic lab=pass_off}
+C {lab_pin.sym} 920 1830 0 0 {name=l188 sig_type=std_logic lab=hold_gate}
+C {lab_pin.sym} 920 1770 0 0 {name=l189 sig_type=std_logic lab=vdd_drv}
+C {lab_pin.sym} 920 1800 0 0 {name=l190 sig_type=std_logic lab=vdd_drv}
+T {as MHU1} 970 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MHS w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 1800 0 0 {name=l191 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 1220 1830 0 0 {name=l192 sig_type=std_logic lab=hold_src}
+C {lab_pin.sym} 1220 1770 0 0 {name=l193 sig_type=std_logic lab=vdd_drv}
+C {lab_pin.sym} 1220 1800 0 0 {name=l194 sig_type=std_logic lab=vdd_drv}
+T {0.15u: opens the hold device while the sample tracks, so a held line has one DC loop} 1270 1840 0 0 0.2 0.2 {}

@@ -47,7 +47,10 @@ findings 11 and 12.
      - Break-before-make. Each driver enable is gated by the inverse of the
        pass-gate gate node.
      - ``save1010`` prints the overlap of the pass gate and the pull-up
-       gates, and the saving rows judge the charge.
+       gates, the project row ``overlap`` holds it to 0 ps at every corner,
+       and the saving rows judge the charge. The row is missed at cold,
+       where the window opens before a pull-up that is still on has turned
+       off, and it stays on the list of open items.
    * - 5
      - Sampling bit k at t_k + 1.5T reads bit k+1 on a fast link.
      - serious
@@ -113,5 +116,6 @@ findings 11 and 12.
        ground (about 1 uA), so the loop tops the line up several times while
        the ripple is measured.
      - ``loop`` at every corner prints the ripple and the number of top-ups.
-       With the load in place the ripple row is missed at every corner, and
-       it stays on the list of open items.
+       The load showed a ripple of 72 to 120 mV with a bang-bang pull-up.
+       Each driver now has a sampled linear hold path, and the ripple row is
+       met at every corner.

@@ -34,7 +34,8 @@ Fix
 The receiver's follower current sources were resized to 0.2u/0.75u, which
 raises the follower current at cold and speeds up the rising edge. The cold
 run now reads no errors in 127 bits, with a worst delay of 4.62 ns and a setup
-margin of 0.38 ns at the capture edge. That margin is thin, and the fixes of
+margin of 0.38 ns at the capture edge. With the hold path in each driver
+these read 4.73 ns and 0.27 ns. That margin is thin, and the fixes of
 the slow-corner delay (a shorter window at slow process, and more receiver
 bandwidth for rising edges at 0 C) apply here too.
 

@@ -45,7 +45,8 @@ Fix
 The window at slow must be cut first, as the budget plans, and the receiver's
 rising edge must be made faster. Neither fix is made yet. After the receiver's
 follower sources were resized to 0.2u/0.75u, the same runs read 3.44 ns at
-slow, 2.11 ns at typical and 1.46 ns at fast, so the row is still unmet and
+slow, 2.11 ns at typical and 1.46 ns at fast. With the hold path in each
+driver they read 3.59 ns, 2.17 ns and 1.50 ns, so the row is still unmet and
 stays on the list of open items.
 
 Run

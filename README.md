@@ -6,9 +6,11 @@ coin cell, at 200 Mb/s over two on-chip lines of 2 pF and 500 ohm each. The
 transmitter drives the lines to about 0.4 V with all-NMOS push-pull drivers,
 and at every data transition NMOS pass gates join the two lines for a short
 window, so the line that rises starts from about mid-swing and part of its
-charge comes from the line that falls. A self-biased Bazes receiver with PMOS
-level-shifting followers turns the small swing back into CMOS levels. The
-figure that matters is supply charge per bit.
+charge comes from the line that falls. A ratioed sensing inverter cuts each
+pull-up off near 0.4 V, and a sampled hold path in the driver then keeps the
+high line at the level it reached, against leakage and load. A self-biased
+Bazes receiver with PMOS level-shifting followers turns the small swing back
+into CMOS levels. The figure that matters is supply charge per bit.
 
 ```
             +--------------------------- txcore ----------------------------+
@@ -36,17 +38,18 @@ fixed-seed mismatch samples (`--samples 50 --at vdd=1.08`).
 |---|---|---|---|---|---|
 | PRBS7 errors at 200 Mb/s (prbs7) | 0 | 0 | 0 | 0 | 0 |
 | Bits compared (prbs7) | at least 127 | 127 | 127 | 127 | 127 |
-| Supply charge per bit, pC (prbs7) | 1.4 at typical | 0.493 | 0.423 | 0.590 | 0.437 |
-| vdd_drv, vdd_tx, vdd_rx charge per bit, pC (prbs7) | | 0.293, 0.109, 0.090 | 0.278, 0.095, 0.050 | 0.284, 0.127, 0.178 | 0.295, 0.094, 0.047 |
-| Far-end swing, mV (prbs7) | 200 to 550 | 445 to 451 | 420 to 451 | 415 to 418 | 422 to 491 |
-| Delay d to rxout, ns (prbs7) | 2.0 at slow | 2.11 | **3.44** | 1.46 | 4.62 |
-| Setup and hold margin at the capture edge, ns (prbs7) | | 2.89, 2.00 | 1.56, 3.27 | 3.54, 1.40 | 0.38, 4.19 |
-| Saving of recycling, 1010 (save1010) | 20% at typical, 12% | 20.8% | 25.3% | 13.7% | 26.4% |
-| Stretch saving (save1010) | 25% at typical | **20.8%** | | | |
+| Supply charge per bit, pC (prbs7) | 1.4 at typical | 0.534 | 0.449 | 0.638 | 0.460 |
+| vdd_drv, vdd_tx, vdd_rx charge per bit, pC (prbs7) | | 0.318, 0.125, 0.090 | 0.294, 0.106, 0.050 | 0.315, 0.147, 0.175 | 0.310, 0.102, 0.047 |
+| Far-end swing, mV (prbs7) | 200 to 550 | 448 to 464 | 409 to 459 | 423 to 438 | 411 to 493 |
+| Delay d to rxout, ns (prbs7) | 2.0 at slow | 2.17 | **3.59** | 1.50 | 4.73 |
+| Setup and hold margin at the capture edge, ns (prbs7) | | 2.83, 2.05 | 1.41, 3.33 | 3.50, 1.43 | 0.27, 4.27 |
+| Saving of recycling, 1010 (save1010) | 20% at typical, 12% | 20.05% | 25.11% | 13.33% | 26.31% |
+| Stretch saving (save1010) | 25% at typical | **20.05%** | | | |
+| Pass gate on while a pull-up conducts, ps per bit (save1010) | 0, project row | 0 | 0 | 0 | **148** |
 | PRBS7 errors at 400 Mb/s (prbs7_400) | 0 at typical | 0 | | | |
 | Receiver offset sigma at 1.08 V, mV (offset) | 10 | 6.5 | | | |
-| Receiver start-up, ns (startup) | 500 | 1.6 | 6.6 | 1.0 | 54 |
-| Far-end ripple after cut-off, mV (loop) | 10 | **98** | **120** | **72** | **94** |
+| Receiver start-up, ns (startup) | 500 | 1.6 | 7.0 | 1.0 | 52 |
+| Far-end ripple after cut-off, mV (loop) | 10 | 1.8 | 3.3 | 4.3 | 7.7 |
 | Receiver current, uA (rx) | 40, project row | 15.0 | 7.9 | 31.6 | 8.3 |
 | Receiver delay, ns (rx) | | 0.57 | 1.08 | 0.41 | 1.82 |
 | Receiver input capacitance, fF (rx) | | 8.7 | 8.9 | 8.5 | 9.2 |
@@ -55,10 +58,10 @@ fixed-seed mismatch samples (`--samples 50 --at vdd=1.08`).
 Figures in bold miss their limit, and every miss is an open item in
 `signoff/pending` with its reason. The delay row is judged at the slow corner
 only and the stretch rows at typical only. At typical the recycling saves
-20.8% of the supply charge of the same circuit with `rc_en` low (0.901 pC
-against 1.138 pC per bit on the 1010 pattern), so the 20% row is met. The
-saving at the fast corner is lowest because the receiver current, which
-recycling cannot save, is largest there.
+20.05% of the supply charge of the same circuit with `rc_en` low (0.968 pC
+against 1.210 pC per bit on the 1010 pattern), so the 20% row is met, but
+with only 0.05 points to spare. The saving at the fast corner is lowest
+because the receiver current, which recycling cannot save, is largest there.
 
 ## Using the project
 
