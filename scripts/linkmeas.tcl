@@ -32,14 +32,40 @@ proc linkmeas::seconds {text} {
     return [expr {$number * $scale}]
 }
 
-# Read a bit list file, skipping comment lines
-proc linkmeas::read_bits {path} {
+# Read a whole input file, failing when it is absent
+proc linkmeas::read_text {path what} {
     if {![file isfile $path]} {
-        fail "bits file $path does not exist"
+        fail "$what $path does not exist"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Find the input file in the run folder when no path is given
+proc linkmeas::run_file {name} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        fail "SIGNOFF_DIR is not set and no --wave is given"
+    }
+    return [file join $::env(SIGNOFF_DIR) $name]
+}
+
+# Run a script's main procedure, printing a failure and exiting 1 on any
+# error. Errors other than measurement failures print their stack.
+proc linkmeas::run_main {program arguments} {
+    if {[catch {::main $arguments} message options]} {
+        if {[dict get $options -errorcode] ne "LINKMEAS"} {
+            set message [dict get $options -errorinfo]
+        }
+        puts stderr "$program: $message"
+        exit 1
+    }
+}
+
+# Read a bit list file, skipping comment lines
+proc linkmeas::read_bits {path} {
+    set text [read_text $path "bits file"]
 
     set bits {}
     set number 0
@@ -63,12 +89,7 @@ proc linkmeas::read_bits {path} {
 # Read a wrdata file written with wr_singlescale and wr_vecnames into a
 # dict of column lists
 proc linkmeas::read_wave {path} {
-    if {![file isfile $path]} {
-        fail "wave file $path does not exist"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "wave file"]
 
     set lines [split [string trim $text] \n]
     if {[llength $lines] == 0 || [string trim [lindex $lines 0]] eq ""} {
@@ -148,6 +169,24 @@ proc linkmeas::at {times values time} {
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
+# Interpolate the time at which a segment reaches a level
+proc linkmeas::level_time {t0 v0 t1 v1 level} {
+    if {$v1 == $v0} {
+        return $t1
+    }
+    return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+}
+
+# Average the vdd column over the record, failing when it is not positive
+proc linkmeas::supply {wave} {
+    set times [column $wave time]
+    set supply [mean $times [column $wave vdd] [lindex $times 0] [lindex $times end]]
+    if {!($supply > 0)} {
+        fail "the vdd column is not positive"
+    }
+    return $supply
+}
+
 # List the crossings of a level as a flat list of time and direction,
 # the direction 1 for rising and -1 for falling
 proc linkmeas::crossings {times values level} {
@@ -158,12 +197,7 @@ proc linkmeas::crossings {times values level} {
     foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
         set now [expr {$v1 > $level}]
         if {$now != $above} {
-            if {$v1 == $v0} {
-                set time $t1
-            } else {
-                set time [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
-            }
-            lappend found $time [expr {$now ? 1 : -1}]
+            lappend found [level_time $t0 $v0 $t1 $v1 $level] [expr {$now ? 1 : -1}]
             set above $now
         }
         set t0 $t1
@@ -238,13 +272,10 @@ proc linkmeas::link {wave bits warmup period} {
 
     # fetch every column first
     set times [column $wave time]
-    foreach name {clk d vdd rxout far_p far_n i_drv i_tx i_rx} {
+    foreach name {clk d rxout far_p far_n i_drv i_tx i_rx} {
         set $name [column $wave $name]
     }
-    set supply [mean $times $vdd [lindex $times 0] [lindex $times end]]
-    if {!($supply > 0)} {
-        fail "the vdd column is not positive"
-    }
+    set supply [supply $wave]
     set half [expr {$supply / 2.0}]
 
     # find the launch edges
@@ -398,8 +429,7 @@ proc linkmeas::last_outside {times values low high} {
     set t1 [lindex $times $index+1]
     set v0 [lindex $values $index]
     set v1 [lindex $values $index+1]
-    set edge [expr {$v0 < $low ? $low : $high}]
-    return [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+    return [level_time $t0 $v0 $t1 $v1 [expr {$v0 < $low ? $low : $high}]]
 }
 
 # Find when a column first reaches a level, or fail
@@ -408,10 +438,7 @@ proc linkmeas::first_reach {times values level what} {
     set v0 [lindex $values 0]
     foreach t1 $times v1 $values {
         if {$v1 >= $level} {
-            if {$v1 == $v0} {
-                return $t1
-            }
-            return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            return [level_time $t0 $v0 $t1 $v1 $level]
         }
         set t0 $t1
         set v0 $v1
@@ -423,10 +450,7 @@ proc linkmeas::first_reach {times values level what} {
 # to a correct rxout and a settled receiver current
 proc linkmeas::startup {wave cases {window 40e-9}} {
     set times [column $wave time]
-    set supply [mean $times [column $wave vdd] [lindex $times 0] [lindex $times end]]
-    if {!($supply > 0)} {
-        fail "the vdd column is not positive"
-    }
+    set supply [supply $wave]
     set end [lindex $times end]
     set middle [expr {$end - $window / 2.0}]
     if {$end - $window <= [lindex $times 0]} {

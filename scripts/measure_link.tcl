@@ -28,10 +28,7 @@ proc options {arguments} {
         linkmeas::fail "--warmup '[dict get $given --warmup]' is not a whole number"
     }
     if {![dict exists $given --wave]} {
-        if {![info exists ::env(SIGNOFF_DIR)]} {
-            linkmeas::fail "SIGNOFF_DIR is not set and no --wave is given"
-        }
-        dict set given --wave [file join $::env(SIGNOFF_DIR) link.txt]
+        dict set given --wave [linkmeas::run_file link.txt]
     }
     return $given
 }
@@ -81,10 +78,4 @@ proc main {arguments} {
     }
 }
 
-if {[catch {main $argv} message options]} {
-    if {[dict get $options -errorcode] ne "LINKMEAS"} {
-        set message [dict get $options -errorinfo]
-    }
-    puts stderr "measure_link: $message"
-    exit 1
-}
+linkmeas::run_main measure_link $argv

@@ -13,10 +13,7 @@ proc main {arguments} {
     if {[llength $arguments] == 2 && [lindex $arguments 0] eq "--wave"} {
         set path [lindex $arguments 1]
     } elseif {[llength $arguments] == 0} {
-        if {![info exists ::env(SIGNOFF_DIR)]} {
-            linkmeas::fail "SIGNOFF_DIR is not set and no --wave is given"
-        }
-        set path [file join $::env(SIGNOFF_DIR) startup.txt]
+        set path [linkmeas::run_file startup.txt]
     } else {
         linkmeas::fail "usage: tclsh scripts/measure_startup.tcl \[--wave FILE\]"
     }
@@ -40,10 +37,4 @@ proc main {arguments} {
     puts [format "rx_current_ua = %.5g" $current]
 }
 
-if {[catch {main $argv} message options]} {
-    if {[dict get $options -errorcode] ne "LINKMEAS"} {
-        set message [dict get $options -errorinfo]
-    }
-    puts stderr "measure_startup: $message"
-    exit 1
-}
+linkmeas::run_main measure_startup $argv
