@@ -7,7 +7,7 @@ CORNER ?= typical
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists link test tcltest signoff clean
+.PHONY: all netlists link test tcltest signoff clean crossings
 .PHONY: prbs7 save1010 offset startup loop prbs7_400 rx
 
 all: netlists
@@ -32,6 +32,25 @@ link: netlists
 
 tcltest:
 	tclsh tests/all.tcl
+
+# each block's shortest bench once at the crossings, outside CI
+CROSSINGS := cold,ff_low_hot,fast,ss_high_hot,ss_bcs,ff_wcs
+CROSSING_BENCHES := rx loop save1010 startup prbs7
+JOBS ?= 4
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench at $(CROSSINGS)"; \
+		signoff sim crossings/sagrel-crossings.toml $$bench --corner $(CROSSINGS) \
+			--out build/crossings/$$bench -j $(JOBS) > build/crossings/$$bench.out 2>&1 || status=1; \
+		tail -n 1 build/crossings/$$bench.out; \
+	done; \
+	tclsh scripts/crossings_table.tcl $(CROSSINGS) $(CROSSING_BENCHES:%=build/crossings/%) \
+		> build/crossings/table.rst || status=1; \
+	cat build/crossings/table.rst; \
+	exit $$status
 
 # run the tcltests and every sign-off configuration, then fail on either
 test: netlists

@@ -17,6 +17,7 @@ rclock csrc clk 50
 cclock clk 0 10f
 
 .save v(clk) v(d) v(rxout) v(far_p) v(far_n) v(near_p) v(near_n) v(vdd_tx)
++ v(xlink.xtx.pass_on) v(xlink.xtx.xdrv_p.up_gate) v(xlink.xtx.xdrv_n.up_gate)
 + i(vdrv) i(vtx) i(vrx)
 .tran 10p 684n
 
@@ -29,8 +30,11 @@ let vdd = v(vdd_tx)
 let i_drv = -i(vdrv)
 let i_tx = -i(vtx)
 let i_rx = -i(vrx)
+let pass_on = v(xlink.xtx.pass_on)
+let up_p = v(xlink.xtx.xdrv_p.up_gate)
+let up_n = v(xlink.xtx.xdrv_n.up_gate)
 set wr_singlescale
 set wr_vecnames
-wrdata link.txt clk d vdd rxout far_p far_n i_drv i_tx i_rx near_p near_n
+wrdata link.txt clk d vdd rxout far_p far_n i_drv i_tx i_rx near_p near_n pass_on up_p up_n
 .endc
 .end

@@ -503,3 +503,91 @@ proc linkmeas::startup {wave cases {window 40e-9}} {
     }
     return $result
 }
+
+# Split the delay of every transition into the four stages of the link:
+# d to share start, share start to pull-up on, pull-up on to far-end
+# crossing, and far-end crossing to rxout. The worst of each stage is
+# returned in ns.
+proc linkmeas::stages {wave bits warmup period} {
+    set count [llength $bits]
+    if {$warmup < 1 || $warmup >= $count} {
+        fail "warm-up of $warmup bits leaves no measured transition in $count bits"
+    }
+
+    # fetch every column first
+    set times [column $wave time]
+    foreach name {d pass_on up_p up_n far_p far_n rxout clk} {
+        set $name [column $wave $name]
+    }
+    set half [expr {[supply $wave] / 2.0}]
+    set difference {}
+    foreach p $far_p n $far_n {
+        lappend difference [expr {$p - $n}]
+    }
+
+    # list the crossings of each node
+    set data_edges [crossings $times $d $half]
+    set share_edges [crossings $times $pass_on $half]
+    set edges(1) [crossings $times $up_p $half]
+    set edges(0) [crossings $times $up_n $half]
+    set far_edges [crossings $times $difference 0.0]
+    set output_edges [crossings $times $rxout $half]
+    set first [next_crossing [crossings $times $clk $half] 1 -Inf]
+    if {$first eq ""} {
+        fail "clk never rises through vdd/2"
+    }
+
+    set worst [dict create share -Inf pullup -Inf far -Inf rx -Inf]
+    set transitions 0
+    for {set k $warmup} {$k < $count} {incr k} {
+        set bit [lindex $bits $k]
+        if {$bit == [lindex $bits $k-1]} {
+            continue
+        }
+        incr transitions
+        set direction [expr {$bit ? 1 : -1}]
+        set line [expr {$bit ? "p" : "n"}]
+        set launch [expr {$first + $k * $period}]
+
+        # find each stage's edge within one bit of the d edge
+        set input [next_crossing $data_edges $direction \
+            [expr {$launch - $period / 2.0}] [expr {$launch + $period / 2.0}]]
+        if {$input eq ""} {
+            fail "the d pin does not cross vdd/2 at bit $k"
+        }
+        set limit [expr {$input + $period}]
+        set share [next_crossing $share_edges 1 $input $limit]
+        if {$share eq ""} {
+            fail "pass_on does not rise within a bit of the d edge of bit $k"
+        }
+        set pullup [next_crossing $edges($bit) 1 $input $limit]
+        if {$pullup eq ""} {
+            fail "the pull-up gate of line $line does not rise within a bit of the d edge of bit $k"
+        }
+        set far [next_crossing $far_edges $direction $input $limit]
+        if {$far eq ""} {
+            fail "the far ends do not cross within a bit of the d edge of bit $k"
+        }
+        set output [next_crossing $output_edges $direction $input $limit]
+        if {$output eq ""} {
+            fail "rxout does not follow within a bit of the d edge of bit $k"
+        }
+
+        # keep the worst of each stage
+        foreach {name value} [list share [expr {$share - $input}] pullup [expr {$pullup - $share}] \
+                far [expr {$far - $pullup}] rx [expr {$output - $far}]] {
+            if {$value > [dict get $worst $name]} {
+                dict set worst $name $value
+            }
+        }
+    }
+    if {$transitions == 0} {
+        fail "the measured bits hold no transition, so no stage can be measured"
+    }
+
+    set result [dict create transitions $transitions]
+    dict for {name value} $worst {
+        dict set result stage_${name}_ns [expr {$value * 1e9}]
+    }
+    return $result
+}

@@ -4,14 +4,14 @@
 source [file join [file dirname [info script]] linkmeas.tcl]
 
 proc usage {} {
-    return "usage: tclsh scripts/measure_link.tcl --period T --warmup N --bits FILE \[--wave FILE\]"
+    return "usage: tclsh scripts/measure_link.tcl --period T --warmup N --bits FILE \[--wave FILE\] \[--stages yes\]"
 }
 
 # Read the options into a dict
 proc options {arguments} {
     set given [dict create]
     foreach {name value} $arguments {
-        if {$name ni {--period --warmup --bits --wave}} {
+        if {$name ni {--period --warmup --bits --wave --stages}} {
             linkmeas::fail "unknown option '$name'\n[usage]"
         }
         if {$value eq ""} {
@@ -26,6 +26,9 @@ proc options {arguments} {
     }
     if {![string is integer -strict [dict get $given --warmup]]} {
         linkmeas::fail "--warmup '[dict get $given --warmup]' is not a whole number"
+    }
+    if {[dict exists $given --stages] && [dict get $given --stages] ni {yes no}} {
+        linkmeas::fail "--stages '[dict get $given --stages]' is neither yes nor no"
     }
     if {![dict exists $given --wave]} {
         dict set given --wave [linkmeas::run_file link.txt]
@@ -75,6 +78,15 @@ proc main {arguments} {
             lappend listed "bit $bit [linkmeas::ns $delay] ns"
         }
         linkmeas::fail "[expr {[llength $late] / 2}] transitions reach rxout a bit period or more late ([join $listed {, }])"
+    }
+
+    # split the delay into the stages of the link
+    if {[dict exists $given --stages] && [dict get $given --stages] eq "yes"} {
+        set stages [linkmeas::stages $wave $bits $warmup $period]
+        puts "measure_link: stages of [dict get $stages transitions] transitions"
+        foreach name {share pullup far rx} {
+            puts [format "stage_%s_ns = %.5g" $name [dict get $stages stage_${name}_ns]]
+        }
     }
 }
 

@@ -81,6 +81,8 @@ proc link_wave {name args} {
         bits "" period 5e-9 start 5e-9 edge 100e-12 vdd 1.2
         rise 1.1e-9 fall 1.1e-9 flip {} high_p 0.4 high_n 0.4 low 0.0
         i_drv {0 0} i_tx {0 0} i_rx {0 0} drop {} stop "" swap 0
+        share_rise 0.1e-9 share_fall 0.1e-9 pass_width 0.4e-9
+        up_rise 0.3e-9 up_fall 0.3e-9 up_off 0.0 swap_up 0
     } $args]
     dict with options {}
     if {$bits eq ""} {
@@ -119,8 +121,38 @@ proc link_wave {name args} {
         lassign [list $far_n $far_p] far_p far_n
     }
 
+    # share pulse and pull-up gates, each edge offset from the launch
+    set pass_on [list 0 0]
+    set up_p [list 0 [expr {[lindex $bits 0] ? $vdd : 0}]]
+    set up_n [list 0 [expr {[lindex $bits 0] ? 0 : $vdd}]]
+    set level [lindex $bits 0]
+    for {set k 1} {$k < $count} {incr k} {
+        set bit [lindex $bits $k]
+        if {$bit == $level} {
+            continue
+        }
+        set launch [expr {$start + $k * $period}]
+        set share [expr {$launch + ($bit ? $share_rise : $share_fall)}]
+        lappend pass_on $share 0 [expr {$share + $edge}] $vdd
+        lappend pass_on [expr {$share + $pass_width}] $vdd [expr {$share + $pass_width + $edge}] 0
+        set on [expr {$launch + ($bit ? $up_rise : $up_fall)}]
+        set off [expr {$launch + $up_off}]
+        if {$bit} {
+            lappend up_n $off $vdd [expr {$off + $edge}] 0
+            lappend up_p $on 0 [expr {$on + $edge}] $vdd
+        } else {
+            lappend up_p $off $vdd [expr {$off + $edge}] 0
+            lappend up_n $on 0 [expr {$on + $edge}] $vdd
+        }
+        set level $bit
+    }
+    if {$swap_up} {
+        lassign [list $up_n $up_p] up_p up_n
+    }
+
     set signals [dict create clk $clk d $d vdd [list 0 $vdd] rxout $rxout \
-        far_p $far_p far_n $far_n i_drv $i_drv i_tx $i_tx i_rx $i_rx]
+        far_p $far_p far_n $far_n i_drv $i_drv i_tx $i_tx i_rx $i_rx \
+        pass_on $pass_on up_p $up_p up_n $up_n]
     foreach column $drop {
         dict unset signals $column
     }
@@ -412,6 +444,88 @@ test input-6.17 {wave without a time column fails} -body {
     lassign [measure --wave [file join $cases no_time.txt]] code output
     list $code [regexp {does not start with a time column} $output]
 } -result {1 1}
+
+# delay stages
+proc stages {wave} {
+    return [linkmeas::stages [linkmeas::read_wave $wave] [prbs_bits] 8 5e-9]
+}
+
+proc stage_list {result} {
+    set values {}
+    foreach name {share pullup far rx} {
+        lappend values [format %.3f [dict get $result stage_${name}_ns]]
+    }
+    return $values
+}
+
+test stage-8.1 {known stages add up to the delay} -body {
+    # d crosses 0.05 ns after the launch, pass_on 0.15 ns, the pull-up
+    # gate 0.35 ns, the far ends 0.525 ns and rxout 1.15 ns.
+    lassign [measure --wave [link_wave stages_known] --stages yes] code output
+    list $code [figure $output stage_share_ns] [figure $output stage_pullup_ns] \
+        [figure $output stage_far_ns] [figure $output stage_rx_ns] [figure $output delay_ns]
+} -result {0 0.1 0.2 0.175 0.625 1.1}
+
+test stage-8.2 {a late share on rising edges is the worst} -body {
+    # The pull-up gates keep their times, so the other edge sets the
+    # worst pull-up stage.
+    stage_list [stages [link_wave share_rising share_rise 0.2e-9 share_fall 0.1e-9]]
+} -result {0.200 0.200 0.175 0.625}
+
+test stage-8.3 {a late share on falling edges is the worst} -body {
+    stage_list [stages [link_wave share_falling share_rise 0.1e-9 share_fall 0.2e-9]]
+} -result {0.200 0.200 0.175 0.625}
+
+test stage-8.4 {a late pull-up of line p is the worst} -body {
+    stage_list [stages [link_wave up_rising up_rise 0.4e-9 up_fall 0.3e-9]]
+} -result {0.100 0.300 0.175 0.625}
+
+test stage-8.5 {a late pull-up of line n is the worst} -body {
+    stage_list [stages [link_wave up_falling up_rise 0.3e-9 up_fall 0.4e-9]]
+} -result {0.100 0.300 0.175 0.625}
+
+test stage-8.6 {a slow falling rxout is the worst receiver stage} -body {
+    stage_list [stages [link_wave rx_falling rise 1.1e-9 fall 1.3e-9]]
+} -result {0.100 0.200 0.175 0.825}
+
+test stage-8.7 {a slow rising rxout is the worst receiver stage} -body {
+    stage_list [stages [link_wave rx_rising rise 1.3e-9 fall 1.1e-9]]
+} -result {0.100 0.200 0.175 0.825}
+
+test stage-8.8 {pull-up gates of the wrong lines fail} -body {
+    lassign [measure --wave [link_wave up_swapped swap_up 1] --stages yes] code output
+    list $code [regexp {pull-up gate of line . does not rise within a bit} $output]
+} -result {1 1}
+
+test stage-8.9 {swapped far ends fail} -body {
+    lassign [measure --wave [link_wave far_swapped swap 1] --stages yes] code output
+    list $code [regexp {far ends do not cross within a bit} $output]
+} -result {1 1}
+
+test stage-8.10 {missing pass_on fails} -body {
+    lassign [measure --wave [link_wave no_pass drop pass_on] --stages yes] code output
+    list $code [regexp {has no column pass_on} $output]
+} -result {1 1}
+
+test stage-8.11 {missing pull-up gate fails} -body {
+    lassign [measure --wave [link_wave no_up drop up_n] --stages yes] code output
+    list $code [regexp {has no column up_n} $output]
+} -result {1 1}
+
+test stage-8.12 {a share that never starts fails} -body {
+    lassign [measure --wave [link_wave no_share share_rise 6e-9 share_fall 6e-9] --stages yes] code output
+    list $code [regexp {pass_on does not rise within a bit} $output]
+} -result {1 1}
+
+test stage-8.13 {garbled stages option fails} -body {
+    lassign [measure --wave [link_wave stages_word] --stages maybe] code output
+    list $code [regexp {neither yes nor no} $output]
+} -result {1 1}
+
+test stage-8.14 {stages are not printed unless asked for} -body {
+    lassign [measure --wave [link_wave stages_off]] code output
+    list $code [regexp {stage_} $output]
+} -result {0 0}
 
 # committed stimulus through the measurement
 proc stimulus_wave {rate delay} {
