@@ -7,10 +7,14 @@ CORNER ?= typical
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists link test tcltest signoff clean crossings
+.PHONY: all deps netlists link test tcltest signoff clean crossings
 .PHONY: prbs7 save1010 offset startup loop prbs7_400 rx
 
 all: netlists
+
+# Debian packages, as CI installs them
+deps:
+	@sh .ci/install
 
 # netlist xschem leaves
 netlists: $(NETLISTS)
@@ -27,8 +31,8 @@ build/netlist:
 prbs7 save1010 offset startup loop prbs7_400 rx: netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-link: netlists
-	signoff sim $(CONFIG) prbs7 --corner typical
+link: deps netlists
+	signoff sim $(CONFIG) prbs7 --corner typical --samples 0
 
 tcltest:
 	tclsh tests/all.tcl
@@ -53,7 +57,7 @@ crossings: netlists
 	exit $$status
 
 # run the tcltests and every sign-off configuration, then fail on either
-test: netlists
+test: deps netlists
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
