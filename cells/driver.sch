@@ -123,17 +123,6 @@ C {lab_pin.sym} 280 600 0 0 {name=l77 sig_type=std_logic lab=a}
 C {lab_pin.sym} 320 570 0 0 {name=l78 sig_type=std_logic lab=down_gate}
 C {lab_pin.sym} 320 630 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 600 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 600 570 0 0 {name=l81 sig_type=std_logic lab=up_gate}
-C {lab_pin.sym} 600 630 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {pull-up gate wire} 670 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 570 0 0 {name=l83 sig_type=std_logic lab=down_gate}
-C {lab_pin.sym} 900 630 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {pull-down gate wire} 970 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 0 {name=l85 sig_type=std_logic lab=up_b}
-C {lab_pin.sym} 1200 630 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {hold path} -300 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MRP1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 800 0 0 {name=l87 sig_type=std_logic lab=down_gate}
@@ -171,10 +160,6 @@ C {lab_pin.sym} 1520 770 0 0 {name=l108 sig_type=std_logic lab=release}
 C {lab_pin.sym} 1520 830 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 800 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {0.15u: and a line below the trip point} 1570 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=l111 sig_type=std_logic lab=release}
-C {lab_pin.sym} 0 1030 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {4 fF: sample ends 1 to 2.6 ns past the cut-off, little charge per edge} 70 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=MSP w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1000 0 0 {name=l113 sig_type=std_logic lab=release}
 C {lab_pin.sym} 320 1030 0 0 {name=l114 sig_type=std_logic lab=sample}

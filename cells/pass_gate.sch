@@ -18,7 +18,3 @@ C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=line_p}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=line_n}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {6u/0.13u, ng=2: half of the 12 um share switch, about 160 ohm} 70 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=pass_on}
-C {lab_pin.sym} 300 30 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {gate strap along the half} 370 40 0 0 0.2 0.2 {}

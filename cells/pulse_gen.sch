@@ -188,28 +188,3 @@ C {lab_pin.sym} 880 1000 0 0 {name=l125 sig_type=std_logic lab=pass_on}
 C {lab_pin.sym} 920 1030 0 0 {name=l126 sig_type=std_logic lab=pass_off}
 C {lab_pin.sym} 920 970 0 0 {name=l127 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1000 0 0 {name=l128 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1200 1000 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1200 970 0 0 {name=l129 sig_type=std_logic lab=dd}
-C {lab_pin.sym} 1200 1030 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {route to driver p} 1270 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 1000 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1500 970 0 0 {name=l131 sig_type=std_logic lab=dd_b}
-C {lab_pin.sym} 1500 1030 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {route to driver n} 1570 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l133 sig_type=std_logic lab=dd_del}
-C {lab_pin.sym} 0 1230 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 1200 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 1170 0 0 {name=l135 sig_type=std_logic lab=dd_del_b}
-C {lab_pin.sym} 300 1230 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 1170 0 0 {name=l137 sig_type=std_logic lab=window}
-C {lab_pin.sym} 600 1230 0 0 {name=l138 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 1200 0 0 {name=C8 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 900 1170 0 0 {name=l139 sig_type=std_logic lab=pass_on}
-C {lab_pin.sym} 900 1230 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {pass_on route to both halves} 970 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=C9 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 0 {name=l141 sig_type=std_logic lab=pass_off}
-C {lab_pin.sym} 1200 1230 0 0 {name=l142 sig_type=std_logic lab=vss}
-T {pass_off to both drivers} 1270 1240 0 0 0.2 0.2 {}

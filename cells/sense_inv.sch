@@ -24,7 +24,3 @@ C {lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {0.15u/2u: about 2 uA crowbar while the line is held high} 370 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {sense wire to the driver} 670 40 0 0 0.2 0.2 {}
