@@ -8,11 +8,13 @@ crashbackups stop
 drc off
 units microns
 
-# Each leaf is one row of devices with their source and drain contacts
-# brought up on Metal2 to a channel of Metal3 tracks above the row, and
-# their gates brought down to a second channel below it. Every net has its
-# own track in a channel, and a net that needs both channels gets a Metal4
-# jumper. Ports leave a leaf on its tracks at pin columns beside the row.
+# Each leaf has an NMOS row at y = 0 and a PMOS row above it. Sources and
+# drains are brought out on Metal2 to channels of Metal3 tracks, the NMOS
+# ones down to the bottom channel and the PMOS ones up to the top channel.
+# Gates meet between the rows, those of the NMOS row on the lower half of
+# that channel and those of the PMOS row on the upper half, so that their
+# Metal2 never cross. A net on more than one channel gets a Metal4 jumper,
+# and ports leave a leaf on its tracks at pin columns beside the rows.
 
 set pitch 0.42
 set gap 0.26
@@ -91,32 +93,43 @@ proc cell_labels {cell names} {
     return $places
 }
 
-# Start a leaf cell with its track channels
-proc leaf_begin {name above_base below_base} {
+# Start a leaf cell
+proc leaf_begin {name} {
     global leaf
     array unset leaf
     cellname create $name
     load $name
     set leaf(name) $name
-    set leaf(x) 0.0
-    set leaf(above) $above_base
-    set leaf(below) $below_base
+    set leaf(x,n) 0.0
+    set leaf(x,p) 0.0
+    set leaf(y,n) 0.0
+    set leaf(y,p) 0.0
+    set leaf(stubs) {}
     set leaf(pins,left) 0
     set leaf(pins,right) 0
 }
 
-# Assign tracks, nearest the row first
-proc tracks {channel nets} {
+# Assign tracks, nearest the NMOS row first; nets in one braced group
+# share a track and must not overlap along it
+proc tracks {channel base nets} {
     global leaf pitch
-    set index 0
-    foreach net $nets {
-        if {$channel eq "above"} {
-            set leaf(y,above,$net) [expr {$leaf(above) + $index * $pitch}]
-        } else {
-            set leaf(y,below,$net) [expr {$leaf(below) - $index * $pitch}]
+    set step [expr {$channel eq "bot" ? -$pitch : $pitch}]
+    set y $base
+    foreach group $nets {
+        foreach net $group {
+            set leaf(y,$channel,$net) $y
         }
-        incr index
+        set last $y
+        set y [expr {$y + $step}]
     }
+    set leaf(last,$channel) $last
+}
+
+# Set the PMOS row above the middle channel
+proc prow {clearance} {
+    global leaf
+    set leaf(y,p) [expr {$leaf(last,midp) + $clearance}]
+    return $leaf(y,p)
 }
 
 # Widen the span of a track to a point
@@ -139,29 +152,40 @@ proc stub {channel net x y} {
     set track $leaf(y,$channel,$net)
     set low [expr {min($y, $track - 0.15)}]
     set high [expr {max($y, $track + 0.15)}]
-    if {$channel eq "above"} {
+    if {$track > $y} {
         set high [expr {max($high, $low + 0.75)}]
     } else {
         set low [expr {min($low, $high - 0.75)}]
     }
+    foreach other $leaf(stubs) {
+        lassign $other ox olow ohigh onet
+        if {$onet ne $net && abs($ox - $x) < 0.41 && $low < $ohigh + 0.21 && $high > $olow - 0.21} {
+            error "$leaf(name): Metal2 to $net at x = $x runs into $onet"
+        }
+    }
+    lappend leaf(stubs) [list $x $low $high $net]
     vwire metal2 $x $low $high
     via via2 $x $track
     reach $channel $net $x
 }
 
-# Place one MOS device of the row and wire its terminals
+# Place one MOS device on its row and wire its terminals
 proc mos {inst type w l nf drain gate source} {
     global leaf gap
+    set row [string index $type 0]
+
     # keep the gate contact of a long device short, and move it away from
     # a narrow device, so that its pads clear the drain and source pads
     set cover [expr {$l > 0.5 ? int(50.0 / $l) : 100}]
+
     # draw a width off the 10 nm grid 5 nm narrower and widen the channel
     # here, because the generator centres the channel on its own grid
     set drawn $w
     if {round($w * 200) % 2 == 1} {
         set drawn [expr {$w - 0.005}]
     }
-    set parameters [list w $drawn l $l nf $nf topc 0 botc 1 polycov $cover \
+    set contacts [expr {$row eq "n" ? "topc 1 botc 0" : "topc 0 botc 1"}]
+    set parameters [list w $drawn l $l nf $nf {*}$contacts polycov $cover \
         viagate $cover conn_gates [expr {$nf > 1}]]
     if {$w < 0.6} {
         lappend parameters gate_to_polycont 0.45
@@ -169,152 +193,173 @@ proc mos {inst type w l nf drain gate source} {
     set cell [device_cell sg13_lv_$type $parameters]
     if {$nf == 1} {
         lassign [cell_labels $cell {D S G}] xd yd xs ys xg yg
-        set step [expr {$xs - $xd}]
-        set gates [list $xg]
     } else {
         lassign [cell_labels $cell {D0 S1 G}] xd yd xs ys xg yg
-        set step [expr {$xs - $xd}]
-        set gates [list $xg]
     }
+    set step [expr {$xs - $xd}]
 
-    # place the left diffusion edge at the cursor, contacts on y = 0
-    set ox [grid [expr {$leaf(x) + 0.15 - $xd}]]
-    set oy [grid [expr {-$yd}]]
+    # place the left diffusion edge at the cursor, contacts on the row
+    set ox [grid [expr {$leaf(x,$row) + 0.15 - $xd}]]
+    set oy [grid [expr {$leaf(y,$row) - $yd}]]
     getcell $cell child 0 0 parent $ox $oy
     identify $inst
     select clear
-    set leaf(x) [expr {$ox + $xd + $nf * $step + 0.15 + $gap}]
+    set leaf(x,$row) [expr {$ox + $xd + $nf * $step + 0.15 + $gap}]
 
-    # source and drain up, gates down
+    # sources and drains out to the outer channel, gates to the middle
+    set outer [expr {$row eq "n" ? "bot" : "top"}]
+    set reach [expr {$row eq "n" ? -0.6 : 0.6}]
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 == 0 ? $drain : $source}]
         set x [expr {$ox + $xd + $k * $step}]
         set leaf(term,$inst,[expr {$k % 2 == 0 ? "d" : "s"}]) $x
         if {$w < 0.6} {
-            vwire metal1 $x 0.0 0.6 0.16
+            vwire metal1 $x $leaf(y,$row) [expr {$leaf(y,$row) + $reach}] 0.16
         }
-        stub above $net $x 0.0
+        stub $outer $net $x $leaf(y,$row)
     }
     if {$drawn != $w} {
-        set edge [expr {$drawn / 2.0}]
+        set sign [expr {$row eq "n" ? -1 : 1}]
+        set edge [expr {$leaf(y,$row) + $sign * $drawn / 2.0}]
         set left [expr {$ox + $xd}]
         set right [expr {$left + $nf * $step}]
-        rect [string index $type 0]diff $left $edge $right [expr {$edge + 0.005}]
+        rect ${row}diff $left $edge $right [expr {$edge + $sign * 0.005}]
         for {set k 0} {$k < $nf} {incr k} {
             set middle [expr {$left + ($k + 0.5) * $step}]
-            rect poly [expr {$middle - $l / 2.0}] [expr {$edge + 0.18}] \
-                [expr {$middle + $l / 2.0}] [expr {$edge + 0.185}]
+            rect poly [expr {$middle - $l / 2.0}] [expr {$edge + $sign * 0.18}] \
+                [expr {$middle + $l / 2.0}] [expr {$edge + $sign * 0.185}]
         }
     }
-    foreach xg $gates {
-        set leaf(term,$inst,g) [expr {$ox + $xg}]
-        stub below $gate [expr {$ox + $xg}] [expr {$oy + $yg}]
-    }
+    set leaf(term,$inst,g) [expr {$ox + $xg}]
+    stub mid$row $gate [expr {$ox + $xg}] [expr {$oy + $yg}]
 }
 
-# Place a high-ohmic poly resistor upright, its ring tied to vss
+# Place a high-ohmic poly resistor upright on the NMOS row, its upper end
+# on the middle channel and its ring tied to vss
 proc resistor {inst w l top bottom} {
     global leaf gap
     set cell [device_cell rhigh [list w $w l $l bar 0 guard 1]]
     lassign [cell_labels $cell {R1 R2 B}] x1 y1 x2 y2 xb yb
-    set ox [grid [expr {$leaf(x) + 0.1 + 0.96}]]
+    set ox [grid [expr {$leaf(x,n) + 0.1 + 0.96}]]
     getcell $cell child 0 0 parent $ox 0
     identify $inst
     select clear
-    set leaf(x) [expr {$ox + 0.96 + 0.1 + $gap}]
-    stub above $top [expr {$ox + $x1}] $y1
-    stub below $bottom [expr {$ox + $x2}] $y2
+    set leaf(x,n) [expr {$ox + 0.96 + 0.1 + $gap}]
+    set leaf(term,$inst,r1) [expr {$ox + $x1}]
+    stub midn $top [expr {$ox + $x1}] $y1
+    stub bot $bottom [expr {$ox + $x2}] $y2
 
-    # tie the ring from its top bar, clear of the upper contact
+    # tie the ring from its bottom bar, clear of the lower contact
     set xtie [expr {$ox - 0.6}]
-    set ytie [expr {-$yb}]
-    via metal1 $xtie $ytie 0.3
-    via via1 $xtie $ytie
-    stub above vss $xtie [expr {$ytie - 0.15}]
+    via metal1 $xtie $yb 0.3
+    via via1 $xtie $yb
+    stub bot vss $xtie [expr {$yb + 0.15}]
 }
 
-# Place a MIM capacitor centred on the track of its top plate, with the
-# bottom plate taken down to the vss track of the same channel
-proc mim {inst size x channel top} {
+# Place a MIM capacitor beside the stack of its top plate, on the side
+# given, with the bottom plate taken down to a vss track under the plate
+proc mim {inst size channel top xtop side vss_channel xbottom} {
     global leaf
     set cell [device_cell cap_cmim [list w $size l $size]]
+    set sign [expr {$side eq "right" ? 1 : -1}]
+    set x [expr {$xtop + $sign * ($size / 2.0 + 1.3)}]
     set y $leaf(y,$channel,$top)
     getcell $cell child 0 0 parent $x $y
     identify $inst
     select clear
 
-    # top plate out on TopMetal1 beyond the plate
-    set edge [expr {$x + $size / 2.0 + 0.6}]
-    set xt [expr {$edge + 0.7}]
-    rect metal6 $x [expr {$y - 0.82}] [expr {$xt + 0.82}] [expr {$y + 0.82}]
-    via via5 $xt $y 0.62
-    rect metal4 [expr {$xt - 0.31}] [expr {$y - 0.31}] [expr {$xt + 0.31}] [expr {$y + 0.31}]
-    via via4 $xt $y
-    via via3 $xt $y
-    reach $channel $top $xt
+    # top plate over to its stack on TopMetal1
+    rect metal6 $x [expr {$y - 0.82}] [expr {$xtop - $sign * 0.82}] [expr {$y + 0.82}]
+    via via5 $xtop $y 0.62
+    via via4 $xtop $y
+    via via3 $xtop $y
+    vwire metal4 $xtop [expr {$y - 0.4}] [expr {$y + 0.4}]
+    reach $channel $top $xtop
 
-    # bottom plate down from its margin
-    set xb [expr {$x - $size / 2.0 - 0.3}]
-    set yb $leaf(y,$channel,vss)
-    rect metal4 [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
-    via via4 $xb $yb
-    via via3 $xb $yb
-    reach $channel vss $xb
-}
-
-# Leave extra room in the row
-proc space {width} {
-    global leaf
-    set leaf(x) [expr {$leaf(x) + $width}]
-}
-
-# Draw a substrate or well tie of the row
-proc tap {kind net {width 1.0} {height 1.0}} {
-    global leaf gap
-    set x1 $leaf(x)
-    set x2 [expr {$x1 + $width}]
-    set half [expr {$height / 2.0}]
-    if {$kind eq "ptap"} {
-        rect psd $x1 -$half $x2 $half
-        rect psc [expr {$x1 + 0.1}] [expr {0.1 - $half}] [expr {$x2 - 0.1}] [expr {$half - 0.1}]
-    } else {
-        rect nsd $x1 -$half $x2 $half
-        rect nsc [expr {$x1 + 0.1}] [expr {0.1 - $half}] [expr {$x2 - 0.1}] [expr {$half - 0.1}]
+    # bottom plate down to vss
+    set yb $leaf(y,$vss_channel,vss)
+    set half [expr {$size / 2.0 + 0.4}]
+    if {abs($yb - $y) > $half || abs($xbottom - $x) > $half} {
+        error "$inst: the vss stack is not under the plate"
     }
-    set x [expr {($x1 + $x2) / 2.0}]
-    via via1 $x 0.0
-    stub above $net $x -0.15
-    set leaf(x) [expr {$x2 + $gap}]
+    via via4 $xbottom $yb
+    via via3 $xbottom $yb
+    vwire metal4 $xbottom [expr {$yb - 0.4}] [expr {$yb + 0.4}]
+    reach $vss_channel vss $xbottom
 }
 
-# Open and close an n-well over a group of the row
+# Leave extra room on a row, or line both rows up
+proc space {row width} {
+    global leaf
+    set leaf(x,$row) [expr {$leaf(x,$row) + $width}]
+}
+
+proc align {} {
+    global leaf
+    set x [expr {max($leaf(x,n), $leaf(x,p))}]
+    set leaf(x,n) $x
+    set leaf(x,p) $x
+}
+
+# Draw a substrate tie on the NMOS row or a well tie on the PMOS row
+proc tap {kind net {width 1.0}} {
+    global leaf gap
+    set row [expr {$kind eq "ptap" ? "n" : "p"}]
+    set x1 $leaf(x,$row)
+    set x2 [expr {$x1 + $width}]
+    set y $leaf(y,$row)
+    set diff [expr {$kind eq "ptap" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "ptap" ? "psc" : "nsc"}]
+    rect $diff $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
+    rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.4}] [expr {$x2 - 0.1}] [expr {$y + 0.4}]
+    set x [expr {($x1 + $x2) / 2.0}]
+    via via1 $x $y
+    if {$kind eq "ptap"} {
+        stub bot $net $x [expr {$y + 0.15}]
+    } else {
+        stub top $net $x [expr {$y - 0.15}]
+    }
+    set leaf(x,$row) [expr {$x2 + $gap}]
+}
+
+# Open and close an n-well over a group of the PMOS row
 proc well_begin {} {
     global leaf
-    set leaf(well) $leaf(x)
+    set leaf(well) $leaf(x,p)
 }
 
-proc well_end {height} {
+proc well_end {below above} {
     global leaf gap
-    set x2 [expr {$leaf(x) - $gap}]
-    rect nwell [expr {$leaf(well) - 0.31}] [expr {-$height}] \
-        [expr {$x2 + 0.31}] $height
+    set x2 [expr {$leaf(x,p) - $gap}]
+    rect nwell [expr {$leaf(well) - 0.31}] [expr {$leaf(y,p) - $below}] \
+        [expr {$x2 + 0.31}] [expr {$leaf(y,p) + $above}]
 }
 
-# Join the two tracks of a net with a Metal4 jumper
+# Join every track of a net with a Metal4 jumper at a terminal
 proc jumper {net inst terminal} {
     global leaf
     set x $leaf(term,$inst,$terminal)
-    set top $leaf(y,above,$net)
-    set bottom $leaf(y,below,$net)
-    via via3 $x $top
-    via via3 $x $bottom
-    vwire metal4 $x [expr {$bottom - 0.15}] [expr {$top + 0.15}]
-    reach above $net $x
-    reach below $net $x
+    set ys {}
+    foreach channel {bot midn midp top} {
+        if {[info exists leaf(y,$channel,$net)]} {
+            via via3 $x $leaf(y,$channel,$net)
+            reach $channel $net $x
+            lappend ys $leaf(y,$channel,$net)
+        }
+    }
+    vwire metal4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
 }
 
-# Take a net out at a pin column beside the row
-proc pin {net side channel} {
+# Close the rows before the pins are taken out
+proc row_end {} {
+    global leaf gap
+    set leaf(end) [expr {max($leaf(x,n), $leaf(x,p)) - $gap}]
+}
+
+# Take a net out at a pin column beside the rows, joining the tracks of
+# the channels listed there
+proc pin {net side channels} {
     global leaf pitch
     set k $leaf(pins,$side)
     incr leaf(pins,$side)
@@ -323,26 +368,35 @@ proc pin {net side channel} {
     } else {
         set x [expr {$leaf(end) + 0.6 + $k * $pitch}]
     }
-    reach $channel $net $x
-    set leaf(pin,$net) [list [grid $x] [grid $leaf(y,$channel,$net)]]
-    via via3 $x $leaf(y,$channel,$net)
-    vwire metal4 $x [expr {$leaf(y,$channel,$net) - 0.4}] [expr {$leaf(y,$channel,$net) + 0.4}]
+    set ys {}
+    foreach channel $channels {
+        set y $leaf(y,$channel,$net)
+        reach $channel $net $x
+        via via3 $x $y
+        lappend ys $y
+    }
+    set leaf(pin,$net) [list [grid $x] [grid [lindex $ys 0]]]
+    vwire metal4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.4}] \
+        [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
 }
 
-# Close the row before the pins are taken out
-proc row_end {} {
-    global leaf gap
-    set leaf(end) [expr {$leaf(x) - $gap}]
-}
-
-# Draw every track and write down the pins of the leaf
+# Draw every track, check that shared tracks do not overlap, and write
+# down the pins of the leaf
 proc leaf_end {} {
     global leaf pins
-    foreach key [array names leaf span,*] {
+    set drawn {}
+    foreach key [lsort [array names leaf span,*]] {
         lassign [split $key ,] - channel net
         lassign $leaf($key) low high
         set high [expr {max($high, $low + 0.5)}]
         set y $leaf(y,$channel,$net)
+        foreach other $drawn {
+            lassign $other oy olow ohigh onet
+            if {$oy == $y && $low < $ohigh + 0.6 && $high > $olow - 0.6} {
+                error "$leaf(name): $net and $onet overlap on one track"
+            }
+        }
+        lappend drawn [list $y $low $high $net]
         hwire metal3 $y [expr {$low - 0.15}] [expr {$high + 0.15}]
         tag metal3 [expr {$low - 0.125}] $y $net
     }
@@ -350,90 +404,89 @@ proc leaf_end {} {
         set net [lindex [split $key ,] 1]
         set pins($leaf(name),$net) $leaf($key)
     }
-    puts "leaf $leaf(name): row [format %.2f $leaf(end)] um"
+    set ys {-3.0}
+    foreach key [array names leaf last,*] {
+        lappend ys $leaf($key)
+    }
+    set pins($leaf(name),bottom) [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set pins($leaf(name),top) [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    puts "leaf $leaf(name): rows [format %.2f $leaf(end)] um, PMOS row at [format %.2f $leaf(y,p)] um"
 }
 
 # Sensing inverter
 proc draw_sense_inv {} {
-    leaf_begin sense_inv 0.3 -2.3
-    tracks above {sense vss vdd}
-    tracks below {line}
+    leaf_begin sense_inv
+    tracks bot -0.3 {sense vss}
+    tracks midn 2.2 {line}
+    tracks midp 2.83 {line}
+    tracks top [expr {[prow 1.2] + 0.3}] {sense vdd}
 
-    tap ptap vss 0.5
+    tap ptap vss
     mos xmn1 nmos 2.8 0.13 1 sense line vss
-    space 0.5
     well_begin
     mos xmp1 pmos 0.15 2 1 sense line vdd
     tap ntap vdd
-    well_end 1.8
+    well_end 1.0 0.8
     row_end
+    jumper sense xmn1 d
 
-    pin line left below
-    pin sense right above
-    pin vss right above
-    pin vdd right above
+    pin line left {midn midp}
+    pin sense right top
+    pin vss right bot
+    pin vdd right top
     leaf_end
 }
 
 # Pass-gate half
 proc draw_pass_gate {} {
-    leaf_begin pass_gate 0.3 -2.3
-    tracks above {line_p line_n vss}
-    tracks below {pass_on}
+    leaf_begin pass_gate
+    tracks bot -0.3 {line_n line_p vss}
+    tracks midn 2.3 {pass_on}
 
     mos xmn1 nmos 3 0.13 2 line_p pass_on line_n
-    tap ptap vss 0.5
+    tap ptap vss
     row_end
 
-    pin pass_on left below
-    pin line_p right above
-    pin line_n right above
-    pin vss right above
+    pin pass_on left midn
+    pin line_p right bot
+    pin line_n right bot
+    pin vss right bot
     leaf_end
 }
 
 # Line driver, line side on the left
 proc draw_driver {} {
     global leaf
-    leaf_begin driver 0.3 -2.0
-    tracks above {
-        up_s1 up_s2 up_s3 d_s1 d_s2 release_s1 release_s2 hold_s hold_t1
-        hold_t2 hold_src up_b up_gate down_gate pass_on_local release sample
-        sample_b hold_d hold_gate line vdd_drv vdd ref vss
+    leaf_begin driver
+    tracks bot -0.3 {
+        {up_s1 hold_t1} {up_s2 hold_t2} {up_s3 hold_s} up_b up_gate release
+        sample sample_b pass_on_local down_gate ref hold_d hold_gate line
+        vdd_drv vss
     }
-    tracks below {
-        up_gate down_gate up_b pass_on_local release sample sample_b hold_d
-        hold_gate ref vss line sense a b pass_off
+    tracks midn 2.1 {
+        up_gate up_b release down_gate pass_on_local sample sample_b ref vss
+        line sense a b pass_off
+    }
+    tracks midp [expr {$leaf(last,midn) + 0.63}] {
+        sense a b pass_off up_gate up_b release down_gate pass_on_local
+        sample sample_b hold_d hold_gate
+    }
+    tracks top [expr {[prow 2.0] + 0.3}] {
+        {release_s1 hold_src} release_s2 d_s1 d_s2 up_gate up_b release
+        sample sample_b down_gate pass_on_local hold_d hold_gate line vdd_drv
+        vdd
     }
 
-    # pull-up and pull-down with their gate drivers
+    # pull-down, pull-up and its gate drivers
     tap ptap vss
     mos xmnpd nmos 1.5 0.13 2 line down_gate vss
     mos xmnpu nmos 2.5 0.2 2 vdd_drv up_gate line
     mos xmnu nmos 0.6 0.13 1 up_gate up_b vss
     mos xmrn1 nmos 0.3 0.13 1 release up_gate vss
-    space 0.45
-
-    # logic supplied from vdd
-    well_begin
-    mos xmpu pmos 2.5 0.13 1 up_gate up_b vdd
-    mos xmrp3 pmos 0.15 1.6 1 release up_gate release_s2
-    mos xmrp2 pmos 0.3 0.13 1 release_s2 sense release_s1
-    mos xmrp1 pmos 0.3 0.13 1 release_s1 down_gate vdd
-    mos xmsp pmos 0.6 0.13 1 sample release vdd
-    mos xmcp pmos 0.3 0.13 1 sample_b sample vdd
-    mos xmpd1 pmos 1.5 0.13 1 d_s1 pass_on_local vdd
-    mos xmpd2 pmos 1.5 0.13 1 d_s2 b d_s1
-    mos xmpd3 pmos 1.5 0.13 1 down_gate a d_s2
-    mos xmpp pmos 0.6 0.13 1 pass_on_local pass_off vdd
-    mos xmpa1 pmos 0.3 0.13 1 up_b pass_off vdd
-    mos xmpa2 pmos 1 0.13 1 up_b sense vdd
-    mos xmpa3 pmos 0.3 0.13 1 up_b b vdd
-    mos xmpa4 pmos 0.3 0.13 1 up_b a vdd
-    tap ntap vdd
-    well_end 1.6
-    space 0.45
-
+    mos xmrn2 nmos 0.15 0.13 1 release down_gate vss
+    mos xmrn3 nmos 0.15 0.13 1 release sense vss
+    mos xmsn nmos 0.3 0.13 1 sample release vss
+    mos xmcn nmos 0.15 0.13 1 sample_b sample vss
     mos xmna1 nmos 1 0.13 1 up_b pass_off up_s1
     mos xmna2 nmos 0.6 0.13 1 up_s1 sense up_s2
     mos xmna3 nmos 1 0.13 1 up_s2 b up_s3
@@ -442,13 +495,28 @@ proc draw_driver {} {
     mos xmnd1 nmos 0.3 0.13 1 down_gate pass_on_local vss
     mos xmnd2 nmos 0.3 0.13 1 down_gate b vss
     mos xmnd3 nmos 0.3 0.13 1 down_gate a vss
-    mos xmrn2 nmos 0.15 0.13 1 release down_gate vss
-    mos xmrn3 nmos 0.15 0.13 1 release sense vss
-    mos xmsn nmos 0.3 0.13 1 sample release vss
-    mos xmcn nmos 0.15 0.13 1 sample_b sample vss
     tap ptap vss
 
+    well_begin
+    mos xmpu pmos 2.5 0.13 1 up_gate up_b vdd
+    mos xmrp3 pmos 0.15 1.6 1 release up_gate release_s2
+    mos xmrp2 pmos 0.3 0.13 1 release_s2 sense release_s1
+    mos xmrp1 pmos 0.3 0.13 1 release_s1 down_gate vdd
+    mos xmsp pmos 0.6 0.13 1 sample release vdd
+    mos xmcp pmos 0.3 0.13 1 sample_b sample vdd
+    mos xmpa1 pmos 0.3 0.13 1 up_b pass_off vdd
+    mos xmpa2 pmos 1 0.13 1 up_b sense vdd
+    mos xmpa3 pmos 0.3 0.13 1 up_b b vdd
+    mos xmpa4 pmos 0.3 0.13 1 up_b a vdd
+    mos xmpp pmos 0.6 0.13 1 pass_on_local pass_off vdd
+    mos xmpd1 pmos 1.5 0.13 1 d_s1 pass_on_local vdd
+    mos xmpd2 pmos 1.5 0.13 1 d_s2 b d_s1
+    mos xmpd3 pmos 1.5 0.13 1 down_gate a d_s2
+    tap ntap vdd
+    well_end 1.5 1.6
+
     # sampled hold path
+    align
     mos xms nmos 1 0.13 1 line sample ref
     mos xmsd nmos 0.5 0.13 1 ref sample_b ref
     mos xmsl nmos 0.15 0.3 1 ref vss vss
@@ -457,8 +525,10 @@ proc draw_driver {} {
     mos xmht1 nmos 0.15 1 1 hold_s a hold_t1
     mos xmht2 nmos 0.15 1 1 hold_t1 b hold_t2
     mos xmht3 nmos 0.15 1 1 hold_t2 pass_off vss
-    space 0.45
+    tap ptap vss
 
+    # the hold well is on vdd_drv, apart from the vdd well
+    space p 1.5
     well_begin
     mos xmh pmos 0.22 1 1 line hold_gate hold_src
     mos xmhs pmos 0.15 0.13 1 hold_src sample vdd_drv
@@ -469,61 +539,88 @@ proc draw_driver {} {
     mos xmhu2 pmos 0.15 0.13 1 hold_gate b vdd_drv
     mos xmhu3 pmos 0.15 0.13 1 hold_gate pass_off vdd_drv
     tap ntap vdd_drv
-    well_end 1.6
+    well_end 1.5 1.6
     row_end
 
-    # join source and drain tracks to gate tracks
+    # join the channels of each net
     jumper up_gate xmnu d
-    jumper down_gate xmnd2 d
-    jumper up_b xmpa2 d
-    jumper pass_on_local xmnp d
+    jumper up_b xmna1 d
     jumper release xmrn1 d
     jumper sample xmsn d
     jumper sample_b xmcn d
+    jumper pass_on_local xmnp d
+    jumper down_gate xmnd2 d
     jumper line xms d
     jumper ref xmsd d
     jumper vss xmsl s
-    jumper hold_d xmhl d
-    jumper hold_gate xmhm d
+    jumper hold_d xmha d
+    jumper hold_gate xmhb d
+    jumper vdd_drv xmnpu d
 
     # hold reference
-    mim xc5 6 [expr {$leaf(term,xmhb,d) + 1.0}] above ref
+    mim xc5 6 bot ref $leaf(term,xmsd,d) right bot $leaf(term,xmsl,s)
 
-    pin line left below
-    pin sense left below
-    pin a left below
-    pin b left below
-    pin pass_off left below
-    pin vdd_drv left above
-    pin vdd left above
-    pin vss left above
+    pin line left bot
+    pin sense left {midn midp}
+    pin a left {midn midp}
+    pin b left {midn midp}
+    pin pass_off left {midn midp}
+    pin vdd_drv left top
+    pin vdd left top
+    pin vss left bot
     leaf_end
 }
 
-# Pulse generator, NMOS in signal order and PMOS folded back
+# Pulse generator, each inverter's NMOS under its PMOS
 proc draw_pulse_gen {} {
     global leaf
-    leaf_begin pulse_gen 0.3 -2.4
-    tracks above {
-        window_s1 window_s2 window_s3 e_s1 delay_1a delay_2a delay_3 dd_del_b
-        dd_del window pass_on_b dd dd_b pass_on pass_off vdd vss
+    leaf_begin pulse_gen
+    tracks bot -0.3 {
+        {window_s1 window_s2 e_s1} delay_1a delay_2a delay_3 dd_b dd dd_del
+        dd_del_b window pass_on_b pass_on pass_off vss
     }
-    tracks below {
+    tracks midn 3.0 {
         d dd_b dd delay_1 vss delay_2 delay_3 dd_del dd_del_b window rc_en
         pass_on_b pass_on
+    }
+    tracks midp [expr {$leaf(last,midn) + 0.63}] {
+        d dd_b dd delay_1 delay_2 delay_3 dd_del dd_del_b window rc_en
+        pass_on_b pass_on
+    }
+    tracks top [expr {[prow 1.4] + 0.3}] {
+        window_s3 delay_1a delay_2a delay_3 dd_b dd dd_del dd_del_b window
+        pass_on_b pass_on pass_off vdd
     }
 
     # input buffer and delay chain
     tap ptap vss
+    well_begin
+    tap ntap vdd
+    align
     mos xmnb1 nmos 0.6 0.13 1 dd_b d vss
+    mos xmpb1 pmos 1.2 0.13 1 dd_b d vdd
+    align
     mos xmnb2 nmos 0.6 0.13 1 dd dd_b vss
+    mos xmpb2 pmos 1.2 0.13 1 dd dd_b vdd
+    align
     mos xmnd1 nmos 0.6 0.13 1 delay_1a dd vss
-    resistor xr1 0.5 3.5 delay_1a delay_1
+    mos xmpd1 pmos 1.2 0.13 1 delay_1a dd vdd
+    align
+    resistor xr1 0.5 3.5 delay_1 delay_1a
+    align
     mos xmnd2 nmos 0.6 0.13 1 delay_2a delay_1 vss
-    resistor xr2 0.5 3.5 delay_2a delay_2
+    mos xmpd2 pmos 1.2 0.13 1 delay_2a delay_1 vdd
+    align
+    resistor xr2 0.5 3.5 delay_2 delay_2a
+    align
     mos xmnd3 nmos 0.3 0.13 1 delay_3 delay_2 vss
+    mos xmpd3 pmos 0.6 0.13 1 delay_3 delay_2 vdd
+    align
     mos xmnd4 nmos 0.6 0.13 1 dd_del delay_3 vss
+    mos xmpd4 pmos 1.2 0.13 1 dd_del delay_3 vdd
+    align
     mos xmnd5 nmos 0.6 0.13 1 dd_del_b dd_del vss
+    mos xmpd5 pmos 1.2 0.13 1 dd_del_b dd_del vdd
     tap ptap vss
 
     # window and pass-gate drive
@@ -531,57 +628,57 @@ proc draw_pulse_gen {} {
     mos xmnw2 nmos 0.6 0.13 1 window_s1 dd_del vss
     mos xmnw3 nmos 0.6 0.13 1 window dd_b window_s2
     mos xmnw4 nmos 0.6 0.13 1 window_s2 dd_del_b vss
+    mos xmpw1 pmos 1.2 0.13 1 window_s3 dd vdd
+    mos xmpw2 pmos 1.2 0.13 1 window_s3 dd_del vdd
+    mos xmpw3 pmos 1.2 0.13 1 window dd_b window_s3
+    mos xmpw4 pmos 1.2 0.13 1 window dd_del_b window_s3
+    align
     mos xmne1 nmos 1 0.13 1 pass_on_b window e_s1
     mos xmne2 nmos 1 0.13 1 e_s1 rc_en vss
-    mos xmng nmos 2 0.13 1 pass_on pass_on_b vss
-    mos xmnf nmos 0.4 0.13 1 pass_off pass_on vss
-    space 0.45
-
-    well_begin
-    mos xmpf pmos 0.8 0.13 1 pass_off pass_on vdd
-    mos xmpg pmos 2.4 0.13 1 pass_on pass_on_b vdd
-    mos xmpe2 pmos 1 0.13 1 pass_on_b rc_en vdd
     mos xmpe1 pmos 1 0.13 1 pass_on_b window vdd
-    mos xmpw4 pmos 1.2 0.13 1 window dd_del_b window_s3
-    mos xmpw3 pmos 1.2 0.13 1 window dd_b window_s3
-    mos xmpw2 pmos 1.2 0.13 1 window_s3 dd_del vdd
-    mos xmpw1 pmos 1.2 0.13 1 window_s3 dd vdd
-    mos xmpd5 pmos 1.2 0.13 1 dd_del_b dd_del vdd
-    mos xmpd4 pmos 1.2 0.13 1 dd_del delay_3 vdd
-    mos xmpd3 pmos 0.6 0.13 1 delay_3 delay_2 vdd
-    mos xmpd2 pmos 1.2 0.13 1 delay_2a delay_1 vdd
-    mos xmpd1 pmos 1.2 0.13 1 delay_1a dd vdd
-    mos xmpb2 pmos 1.2 0.13 1 dd dd_b vdd
-    mos xmpb1 pmos 1.2 0.13 1 dd_b d vdd
+    mos xmpe2 pmos 1 0.13 1 pass_on_b rc_en vdd
+    align
+    mos xmng nmos 2 0.13 1 pass_on pass_on_b vss
+    mos xmpg pmos 2.4 0.13 1 pass_on pass_on_b vdd
+    align
+    mos xmnf nmos 0.4 0.13 1 pass_off pass_on vss
+    mos xmpf pmos 0.8 0.13 1 pass_off pass_on vdd
+    tap ptap vss
     tap ntap vdd
-    well_end 1.6
+    well_end 1.6 1.6
     row_end
 
-    # join source and drain tracks to gate tracks
-    jumper vss xmnf s
-    jumper pass_on xmpg d
-    jumper pass_on_b xmpe1 d
-    jumper window xmpw3 d
-    jumper dd_del_b xmpd5 d
-    jumper dd_del xmpd4 d
-    jumper delay_3 xmpd3 d
-    jumper dd xmpb2 d
-    jumper dd_b xmpb1 d
+    # join the channels of each net
+    jumper dd_b xmnb1 d
+    jumper dd xmnb2 d
+    jumper delay_1a xmnd1 d
+    jumper delay_2a xmnd2 d
+    jumper delay_3 xmnd3 d
+    jumper dd_del xmnd4 d
+    jumper dd_del_b xmnd5 d
+    jumper window xmnw1 d
+    jumper pass_on_b xmne1 d
+    jumper pass_on xmng d
+    jumper pass_off xmnf d
+    jumper delay_1 xr1 r1
+    jumper delay_2 xr2 r1
+    jumper vss xmnd1 s
+    jumper vss xmnd3 s
 
     # delay chain loads
-    mim xc1 2 [expr {$leaf(term,xmnb1,d) + 1.0}] below delay_1
-    mim xc2 2 [expr {$leaf(term,xmnb1,d) + 6.8}] below delay_2
+    mim xc1 2 midn delay_1 $leaf(term,xr1,r1) left midn $leaf(term,xmnd1,s)
+    mim xc2 2 midn delay_2 $leaf(term,xr2,r1) right midn $leaf(term,xmnd3,s)
 
-    pin d left below
-    pin rc_en left below
-    pin dd left above
-    pin dd_del left above
-    pin pass_off left above
-    pin vdd left above
-    pin vss left above
-    pin pass_on right above
-    pin dd_b right above
-    pin dd_del_b right above
+    pin d left {midn midp}
+    pin rc_en left {midn midp}
+    pin dd left top
+    pin dd_del left top
+    pin pass_off left top
+    pin vdd left top
+    pin vss left bot
+    pin pass_on right top
+    pin dd_b right top
+    pin dd_del_b right top
     leaf_end
 }
 
@@ -648,11 +745,13 @@ proc draw_txcore {} {
     place driver xdrv_n $driver_x 0
     place driver xdrv_p [expr {-$driver_x}] 0 1
 
-    # pulse generator centred above the supply and signal channel
-    set channel 11.0
-    set pulse_y [expr {$channel + 7 * $pitch + 8.0}]
-    lassign $pins(pulse_gen,dd_b) pulse_right
-    set pulse_x [expr {-$pulse_right / 2.0}]
+    # pulse generator above the supply and signal channel, with its left
+    # pin columns beyond those of the line_p driver and its right ones
+    # inside those of the line_n sensing inverter
+    set channel [expr {max($pins(driver,top), $pins(sense_inv,top)) + 0.6}]
+    set pulse_y [expr {$channel + 7 * $pitch + 0.6 - $pins(pulse_gen,bottom)}]
+    lassign [pin_at xdrv_p line] line_x
+    set pulse_x [expr {$line_x - 2 * $pitch + 0.6}]
     place pulse_gen xpulse $pulse_x $pulse_y
 
     # channel lines, one track each
@@ -706,9 +805,10 @@ proc draw_txcore {} {
 
     # lines: each near end joins its driver, sensing inverter and both
     # pass-gate halves, and leaves on Metal4 at the bottom edge
-    set bottom -11.5
-    set line_y(line_n) -9.2
-    set line_y(line_p) [expr {-9.2 - $pitch}]
+    set line_y(line_n) [expr {min($pins(driver,bottom), $pins(sense_inv,bottom),
+        $pins(pass_gate,bottom)) - 0.6}]
+    set line_y(line_p) [expr {$line_y(line_n) - $pitch}]
+    set bottom [expr {$line_y(line_p) - 1.0}]
     foreach {net drv sense own other} {
         line_n xdrv_n xsense_n xpass_b xpass_a
         line_p xdrv_p xsense_p xpass_a xpass_b
@@ -724,7 +824,7 @@ proc draw_txcore {} {
     }
 
     # inputs leave on Metal4 at the top edge
-    set top [expr {$pulse_y + 10.5}]
+    set top [expr {$pulse_y + $pins(pulse_gen,top) + 0.6}]
     set index 1
     foreach net {d rc_en} {
         lassign [pin_at xpulse $net] x y
