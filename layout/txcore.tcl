@@ -375,7 +375,8 @@ proc pin {net side channels} {
         via via3 $x $y
         lappend ys $y
     }
-    set leaf(pin,$net) [list [grid $x] [grid [lindex $ys 0]]]
+    set name [expr {[info exists leaf(pin,$net)] ? "$net:$side" : $net}]
+    set leaf(pin,$name) [list [grid $x] [grid [lindex $ys 0]]]
     vwire metal4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.4}] \
         [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
 }
@@ -408,6 +409,12 @@ proc leaf_end {} {
     foreach key [array names leaf last,*] {
         lappend ys $leaf($key)
     }
+    set xs [list 0.0 $leaf(end)]
+    foreach key [array names leaf pin,*] {
+        lappend xs [lindex $leaf($key) 0]
+    }
+    set pins($leaf(name),left) [tcl::mathfunc::min {*}$xs]
+    set pins($leaf(name),right) [tcl::mathfunc::max {*}$xs]
     set pins($leaf(name),bottom) [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set pins($leaf(name),top) [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     puts "leaf $leaf(name): rows [format %.2f $leaf(end)] um, PMOS row at [format %.2f $leaf(y,p)] um"
@@ -459,9 +466,8 @@ proc draw_driver {} {
     global leaf
     leaf_begin driver
     tracks bot -0.3 {
-        {up_s1 hold_t1} {up_s2 hold_t2} {up_s3 hold_s} up_b up_gate release
-        sample sample_b pass_on_local down_gate ref hold_d hold_gate line
-        vdd_drv vss
+        up_s1 up_s2 up_s3 hold_t1 hold_t2 up_b up_gate release sample sample_b
+        pass_on_local down_gate hold_s ref hold_d hold_gate line vdd_drv vss
     }
     tracks midn 2.1 {
         up_gate up_b release down_gate pass_on_local sample sample_b ref vss
@@ -477,7 +483,7 @@ proc draw_driver {} {
         vdd
     }
 
-    # pull-down, pull-up and its gate drivers
+    # pull-down, pull-up and their gate logic, inputs kept together
     tap ptap vss
     mos xmnpd nmos 1.5 0.13 2 line down_gate vss
     mos xmnpu nmos 2.5 0.2 2 vdd_drv up_gate line
@@ -495,6 +501,9 @@ proc draw_driver {} {
     mos xmnd1 nmos 0.3 0.13 1 down_gate pass_on_local vss
     mos xmnd2 nmos 0.3 0.13 1 down_gate b vss
     mos xmnd3 nmos 0.3 0.13 1 down_gate a vss
+    mos xmht3 nmos 0.15 1 1 vss pass_off hold_t2
+    mos xmht2 nmos 0.15 1 1 hold_t2 b hold_t1
+    mos xmht1 nmos 0.15 1 1 hold_t1 a hold_s
     tap ptap vss
 
     well_begin
@@ -515,31 +524,27 @@ proc draw_driver {} {
     tap ntap vdd
     well_end 1.5 1.6
 
-    # sampled hold path
-    align
-    mos xms nmos 1 0.13 1 line sample ref
-    mos xmsd nmos 0.5 0.13 1 ref sample_b ref
-    mos xmsl nmos 0.15 0.3 1 ref vss vss
-    mos xmha nmos 1 1 1 hold_d line hold_s
-    mos xmhb nmos 1 1 1 hold_gate ref hold_s
-    mos xmht1 nmos 0.15 1 1 hold_s a hold_t1
-    mos xmht2 nmos 0.15 1 1 hold_t1 b hold_t2
-    mos xmht3 nmos 0.15 1 1 hold_t2 pass_off vss
-    tap ptap vss
-
     # the hold well is on vdd_drv, apart from the vdd well
     space p 1.5
     well_begin
-    mos xmh pmos 0.22 1 1 line hold_gate hold_src
-    mos xmhs pmos 0.15 0.13 1 hold_src sample vdd_drv
-    mos xmhl pmos 0.15 1 1 hold_d hold_d vdd_drv
-    mos xmhm pmos 0.155 1 1 hold_gate hold_d vdd_drv
-    mos xmhp pmos 0.15 0.13 1 hold_d sample_b hold_gate
-    mos xmhu1 pmos 0.15 0.13 1 hold_gate a vdd_drv
-    mos xmhu2 pmos 0.15 0.13 1 hold_gate b vdd_drv
     mos xmhu3 pmos 0.15 0.13 1 hold_gate pass_off vdd_drv
+    mos xmhu2 pmos 0.15 0.13 1 hold_gate b vdd_drv
+    mos xmhu1 pmos 0.15 0.13 1 hold_gate a vdd_drv
+    mos xmhp pmos 0.15 0.13 1 hold_d sample_b hold_gate
+    mos xmhm pmos 0.155 1 1 hold_gate hold_d vdd_drv
+    mos xmhl pmos 0.15 1 1 hold_d hold_d vdd_drv
+    mos xmhs pmos 0.15 0.13 1 hold_src sample vdd_drv
+    mos xmh pmos 0.22 1 1 line hold_gate hold_src
     tap ntap vdd_drv
     well_end 1.5 1.6
+
+    # sampled hold path
+    mos xmha nmos 1 1 1 hold_d line hold_s
+    mos xmhb nmos 1 1 1 hold_gate ref hold_s
+    mos xms nmos 1 0.13 1 line sample ref
+    mos xmsd nmos 0.5 0.13 1 ref sample_b ref
+    mos xmsl nmos 0.15 0.3 1 ref vss vss
+    tap ptap vss
     row_end
 
     # join the channels of each net
@@ -558,7 +563,7 @@ proc draw_driver {} {
     jumper vdd_drv xmnpu d
 
     # hold reference
-    mim xc5 6 bot ref $leaf(term,xmsd,d) right bot $leaf(term,xmsl,s)
+    mim xc5 6 bot ref $leaf(term,xmsd,d) left bot [expr {$leaf(term,xmsd,d) - 4.3}]
 
     pin line left bot
     pin sense left {midn midp}
@@ -669,16 +674,17 @@ proc draw_pulse_gen {} {
     mim xc1 2 midn delay_1 $leaf(term,xr1,r1) left midn $leaf(term,xmnd1,s)
     mim xc2 2 midn delay_2 $leaf(term,xr2,r1) right midn $leaf(term,xmnd3,s)
 
-    pin d left {midn midp}
-    pin rc_en left {midn midp}
-    pin dd left top
-    pin dd_del left top
-    pin pass_off left top
+    pin d left {midp midn}
+    pin rc_en left {midp midn}
+    pin dd left bot
+    pin dd_del left bot
+    pin pass_off left bot
     pin vdd left top
     pin vss left bot
-    pin pass_on right top
-    pin dd_b right top
-    pin dd_del_b right top
+    pin pass_on right bot
+    pin dd_b right bot
+    pin dd_del_b right bot
+    pin pass_off right bot
     leaf_end
 }
 
@@ -731,84 +737,56 @@ proc draw_txcore {} {
     cellname create txcore
     load txcore
 
-    # mirrored halves, line_n to the right of the centre line
-    set pass_x 0.6
-    lassign $pins(pass_gate,vss) pass_last
-    set sense_x [expr {$pass_x + $pass_last + 2 * $pitch + 0.6}]
-    lassign $pins(sense_inv,vdd) sense_last
-    lassign $pins(driver,vss) driver_last
-    set driver_x [expr {$sense_x + $sense_last + 2 * $pitch - $driver_last}]
-    place pass_gate xpass_b $pass_x 0
-    place pass_gate xpass_a [expr {-$pass_x}] 0 1
+    # pulse generator in the middle, its outputs facing the drivers
+    set width [expr {$pins(pulse_gen,right) - $pins(pulse_gen,left)}]
+    set pulse_x [expr {-$width / 2.0 - $pins(pulse_gen,left)}]
+    place pulse_gen xpulse $pulse_x 0
+
+    # sensing inverters and drivers, mirrored about the centre line
+    set sense_x [expr {$width / 2.0 + 2 * $pitch - $pins(sense_inv,left)}]
+    set driver_x [expr {$sense_x + $pins(sense_inv,right) + 2 * $pitch - $pins(driver,left)}]
     place sense_inv xsense_n $sense_x 0
     place sense_inv xsense_p [expr {-$sense_x}] 0 1
     place driver xdrv_n $driver_x 0
     place driver xdrv_p [expr {-$driver_x}] 0 1
 
-    # pulse generator above the supply and signal channel, with its left
-    # pin columns beyond those of the line_p driver and its right ones
-    # inside those of the line_n sensing inverter
-    set channel [expr {max($pins(driver,top), $pins(sense_inv,top)) + 0.6}]
-    set pulse_y [expr {$channel + 7 * $pitch + 0.6 - $pins(pulse_gen,bottom)}]
-    lassign [pin_at xdrv_p line] line_x
-    set pulse_x [expr {$line_x - 2 * $pitch + 0.6}]
-    place pulse_gen xpulse $pulse_x $pulse_y
+    # pass-gate halves under the pulse generator, their gate tracks meeting
+    # on the centre line as one strap
+    set on_y [expr {$pins(pulse_gen,bottom) - 0.5}]
+    set pass_y [expr {$on_y - 0.5 - $pins(pass_gate,top)}]
+    set pass_x [expr {-$pins(pass_gate,left)}]
+    place pass_gate xpass_b $pass_x $pass_y
+    place pass_gate xpass_a [expr {-$pass_x}] $pass_y 1
 
-    # channel lines, one track each
-    foreach net {vss vdd_tx vdd_drv pass_off dd dd_del pass_on} {
-        set track($net) $channel
-        set channel [expr {$channel + $pitch}]
+    # driver inputs straight across from the pulse generator
+    foreach {from to} {
+        dd xdrv_p.a dd_del xdrv_p.b pass_off xdrv_p.pass_off
+        dd_b xdrv_n.a dd_del_b xdrv_n.b pass_off:right xdrv_n.pass_off
+    } {
+        lassign [split $to .] inst net
+        lassign [pin_at $inst $net] x y
+        run $y [drop xpulse $from $y] $x
     }
-    set track(dd_b) $track(dd)
-    set track(dd_del_b) $track(dd_del)
 
-    # supplies
-    set xs [list [drop xpulse vss $track(vss)]]
-    foreach inst {xdrv_n xdrv_p xsense_n xsense_p xpass_a xpass_b} {
-        lappend xs [drop $inst vss $track(vss)]
+    # sense outputs over to the driver gate tracks
+    foreach side {n p} {
+        lassign [pin_at xdrv_$side sense] x y
+        run $y [drop xsense_$side sense $y] $x
     }
-    set left [run $track(vss) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    tag metal3 [expr {$left + 0.025}] $track(vss) vss 7
-    set xs [list [drop xpulse vdd $track(vdd_tx)]]
-    foreach inst {xdrv_n xdrv_p xsense_n xsense_p} {
-        lappend xs [drop $inst vdd $track(vdd_tx)]
-    }
-    set left [run $track(vdd_tx) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    tag metal3 [expr {$left + 0.025}] $track(vdd_tx) vdd_tx 6
-    set xs {}
-    foreach inst {xdrv_n xdrv_p} {
-        lappend xs [drop $inst vdd_drv $track(vdd_drv)]
-    }
-    set left [run $track(vdd_drv) {*}$xs]
-    tag metal3 [expr {$left + 0.025}] $track(vdd_drv) vdd_drv 5
-
-    # driver inputs from the pulse generator
-    run $track(pass_off) [drop xpulse pass_off $track(pass_off)] \
-        [drop xdrv_n pass_off $track(pass_off)]
-    drop xdrv_p pass_off $track(pass_off)
-    run $track(dd) [drop xpulse dd $track(dd)] [drop xdrv_p a $track(dd)]
-    run $track(dd_del) [drop xpulse dd_del $track(dd_del)] [drop xdrv_p b $track(dd_del)]
-    run $track(dd_b) [drop xpulse dd_b $track(dd_b)] [drop xdrv_n a $track(dd_b)]
-    run $track(dd_del_b) [drop xpulse dd_del_b $track(dd_del_b)] \
-        [drop xdrv_n b $track(dd_del_b)]
 
     # pass_on down the centre line onto the shared gate strap
     lassign [pin_at xpass_b pass_on] xstrap ystrap
-    run $track(pass_on) [drop xpulse pass_on $track(pass_on)] $xstrap
-    riser $xstrap $ystrap $track(pass_on)
-
-    # sense outputs across to the driver gate tracks
-    foreach side {n p} {
-        lassign [pin_at xdrv_$side sense] xd yd
-        run $yd [drop xsense_$side sense $yd] $xd
-    }
+    run $on_y [drop xpulse pass_on $on_y] $xstrap
+    riser $xstrap $ystrap $on_y
 
     # lines: each near end joins its driver, sensing inverter and both
     # pass-gate halves, and leaves on Metal4 at the bottom edge
-    set line_y(line_n) [expr {min($pins(driver,bottom), $pins(sense_inv,bottom),
-        $pins(pass_gate,bottom)) - 0.6}]
+    set low [tcl::mathfunc::min $pins(driver,bottom) $pins(sense_inv,bottom) \
+        [expr {$pass_y + $pins(pass_gate,bottom)}]]
+    set line_y(line_n) [expr {$low - 0.6}]
     set line_y(line_p) [expr {$line_y(line_n) - $pitch}]
-    set bottom [expr {$line_y(line_p) - 1.0}]
+    set vss_y [expr {$line_y(line_p) - $pitch}]
+    set bottom [expr {$vss_y - 1.0}]
     foreach {net drv sense own other} {
         line_n xdrv_n xsense_n xpass_b xpass_a
         line_p xdrv_p xsense_p xpass_a xpass_b
@@ -823,8 +801,33 @@ proc draw_txcore {} {
         tag metal4 $xd [expr {$bottom + 0.1}] $net [expr {$net eq "line_p" ? 3 : 4}]
     }
 
+    # vss along the bottom
+    set xs {}
+    foreach inst {xpulse xdrv_n xdrv_p xsense_n xsense_p xpass_a xpass_b} {
+        lappend xs [drop $inst vss $vss_y]
+    }
+    set left [run $vss_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    tag metal3 [expr {$left + 0.025}] $vss_y vss 7
+
+    # vdd_tx and vdd_drv along the top
+    set high [tcl::mathfunc::max $pins(driver,top) $pins(sense_inv,top) $pins(pulse_gen,top)]
+    set vdd_y [expr {$high + 0.6}]
+    set drv_y [expr {$vdd_y + $pitch}]
+    set xs {}
+    foreach inst {xpulse xdrv_n xdrv_p xsense_n xsense_p} {
+        lappend xs [drop $inst vdd $vdd_y]
+    }
+    set left [run $vdd_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    tag metal3 [expr {$left + 0.025}] $vdd_y vdd_tx 6
+    set xs {}
+    foreach inst {xdrv_n xdrv_p} {
+        lappend xs [drop $inst vdd_drv $drv_y]
+    }
+    set left [run $drv_y {*}$xs]
+    tag metal3 [expr {$left + 0.025}] $drv_y vdd_drv 5
+
     # inputs leave on Metal4 at the top edge
-    set top [expr {$pulse_y + $pins(pulse_gen,top) + 0.6}]
+    set top [expr {$drv_y + 1.0}]
     set index 1
     foreach net {d rc_en} {
         lassign [pin_at xpulse $net] x y
