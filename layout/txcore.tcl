@@ -110,14 +110,17 @@ proc leaf_begin {name} {
 }
 
 # Assign tracks, nearest the NMOS row first; nets in one braced group
-# share a track and must not overlap along it
+# share a track and must not overlap along it, and a dash leaves a track
+# empty to keep two switching nets apart
 proc tracks {channel base nets} {
     global leaf pitch
     set step [expr {$channel eq "bot" ? -$pitch : $pitch}]
     set y $base
     foreach group $nets {
         foreach net $group {
-            set leaf(y,$channel,$net) $y
+            if {$net ne "-"} {
+                set leaf(y,$channel,$net) $y
+            }
         }
         set last $y
         set y [expr {$y + $step}]
@@ -357,6 +360,12 @@ proc row_end {} {
     set leaf(end) [expr {max($leaf(x,n), $leaf(x,p)) - $gap}]
 }
 
+# Leave a pin column empty
+proc pin_skip {side} {
+    global leaf
+    incr leaf(pins,$side)
+}
+
 # Take a net out at a pin column beside the rows, joining the tracks of
 # the channels listed there
 proc pin {net side channels} {
@@ -471,10 +480,10 @@ proc draw_driver {} {
     }
     tracks midn 2.1 {
         up_gate up_b release down_gate pass_on_local sample sample_b ref vss
-        line sense a b pass_off
+        line sense - a - b - pass_off
     }
     tracks midp [expr {$leaf(last,midn) + 0.63}] {
-        sense a b pass_off up_gate up_b release down_gate pass_on_local
+        sense - a - b - pass_off up_gate up_b release down_gate pass_on_local
         sample sample_b hold_d hold_gate
     }
     tracks top [expr {[prow 2.0] + 0.3}] {
@@ -567,8 +576,11 @@ proc draw_driver {} {
 
     pin line left bot
     pin sense left {midn midp}
+    pin_skip left
     pin a left {midn midp}
+    pin_skip left
     pin b left {midn midp}
+    pin_skip left
     pin pass_off left {midn midp}
     pin vdd_drv left top
     pin vdd left top
@@ -581,20 +593,20 @@ proc draw_pulse_gen {} {
     global leaf
     leaf_begin pulse_gen
     tracks bot -0.3 {
-        {window_s1 window_s2 e_s1} delay_1a delay_2a delay_3 dd_b dd dd_del
-        dd_del_b window pass_on_b pass_on pass_off vss
+        {window_s1 window_s2 e_s1} delay_1a delay_2a delay_3 dd_b - dd - dd_del
+        - dd_del_b - window pass_on_b - pass_on - pass_off vss
     }
     tracks midn 3.0 {
-        d dd_b dd delay_1 vss delay_2 delay_3 dd_del dd_del_b window rc_en
-        pass_on_b pass_on
+        d dd_b - dd delay_1 vss delay_2 delay_3 - dd_del - dd_del_b - window
+        rc_en pass_on_b - pass_on
     }
     tracks midp [expr {$leaf(last,midn) + 0.63}] {
-        d dd_b dd delay_1 delay_2 delay_3 dd_del dd_del_b window rc_en
-        pass_on_b pass_on
+        d dd_b - dd - delay_1 delay_2 delay_3 - dd_del - dd_del_b - window rc_en
+        pass_on_b - pass_on
     }
     tracks top [expr {[prow 1.4] + 0.3}] {
-        window_s3 delay_1a delay_2a delay_3 dd_b dd dd_del dd_del_b window
-        pass_on_b pass_on pass_off vdd
+        window_s3 delay_1a delay_2a delay_3 dd_b - dd - dd_del - dd_del_b -
+        window pass_on_b - pass_on - pass_off vdd
     }
 
     # input buffer and delay chain
@@ -677,13 +689,18 @@ proc draw_pulse_gen {} {
     pin d left {midp midn}
     pin rc_en left {midp midn}
     pin dd left bot
+    pin_skip left
     pin dd_del left bot
+    pin_skip left
     pin pass_off left bot
     pin vdd left top
     pin vss left bot
     pin pass_on right bot
+    pin_skip right
     pin dd_b right bot
+    pin_skip right
     pin dd_del_b right bot
+    pin_skip right
     pin pass_off right bot
     leaf_end
 }
