@@ -41,20 +41,20 @@ build/netlist/txcore.spice: spice/txcore.spice $(TXCORE_LEAVES:%=build/netlist/%
 png: doc/txcore.png
 
 doc/txcore.png: build/layout/txcore.gds layout/txcore_png.py
-	klayout -zz -rd source=$< -rd target=$@ -r layout/txcore_png.py
+	klayout -zz -rd source=$< -rd target=$@ -rd pdk_root=$(PDK_ROOT) -r layout/txcore_png.py
 
 # one bench at one corner
-prbs7 save1010 offset startup loop prbs7_400 rx: netlists
+prbs7 save1010 offset startup loop prbs7_400 rx: netlists layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-link: netlists
+link: netlists layout
 	signoff sim $(CONFIG) prbs7 --corner typical
 
 tcltest:
 	tclsh tests/all.tcl
 
 # run the tcltests and every sign-off configuration, then fail on either
-test: netlists
+test: netlists layout
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
