@@ -56,9 +56,13 @@ Checks and results
 extracted netlist and the near-end swing of the core alone into the two pi
 lines (``benches/txcore_swing.sp``). The planted fault
 ``tests/faults/line_via_missing.patch`` leaves out the via between each
-driver's line riser and its line run, and LVS catches it. The kit's deck has
-no LU.b rule. Every substrate tie of the core is a vss tap of a row or the
-guard ring of a resistor, and each row keeps them at most about 20 um apart.
+driver's line riser and its line run, and LVS catches it.
+
+The kit's deck has no LU.b rule, and the project's own script for it is not
+written yet. The substrate ties are the vss taps of the NMOS rows and the
+guard rings of the resistors. A one-off KLayout check of this layout, not
+kept in the project, found every corner of an N+ area outside the wells
+within 12.3 um of a tie.
 
 The near-end swing of the extracted core, in mV (``signoff run
 signoff/txcore.toml``):
