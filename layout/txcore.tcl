@@ -109,9 +109,9 @@ proc leaf_begin {name} {
     set leaf(pins,right) 0
 }
 
-# Assign tracks, nearest the NMOS row first; nets in one braced group
-# share a track and must not overlap along it, and a dash leaves a track
-# empty to keep two switching nets apart
+# Assign tracks, nearest the NMOS row first. Nets in one braced group share
+# a track and must not overlap along it. A dash leaves a track empty, which
+# keeps two switching nets apart.
 proc tracks {channel base nets} {
     global leaf pitch
     set step [expr {$channel eq "bot" ? -$pitch : $pitch}]
@@ -414,6 +414,8 @@ proc leaf_end {} {
         set net [lindex [split $key ,] 1]
         set pins($leaf(name),$net) $leaf($key)
     }
+    # take the extent from the tracks and from the resistor guard rings,
+    # which reach 2.9 um below the NMOS row
     set ys {-3.0}
     foreach key [array names leaf last,*] {
         lappend ys $leaf($key)
