@@ -596,7 +596,7 @@ proc draw_pulse_gen {} {
     leaf_begin pulse_gen
     tracks bot -0.3 {
         {window_s1 window_s2 e_s1} delay_1a delay_2a delay_3 dd_b - dd - dd_del
-        - dd_del_b - window pass_on_b - pass_on - pass_off vss
+        - dd_del_b - window pass_on_b - pass_on - pass_off - vss
     }
     tracks midn 3.0 {
         d dd_b - dd delay_1 vss delay_2 delay_3 - dd_del - dd_del_b - window
