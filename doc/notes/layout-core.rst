@@ -70,8 +70,8 @@ signoff/txcore.toml``):
 ===========  =======  =====  =====  =====
 Figure       typical  slow   fast   cold
 ===========  =======  =====  =====  =====
-least        475.7    133.4  480.4  120.9
-largest      504.1    483.5  499.3  517.1
+least        476.0    137.8  480.4  127.1
+largest      504.2    483.6  499.3  516.6
 ===========  =======  =====  =====  =====
 
 The specification's window is 200 to 550 mV, so the least swing misses at

@@ -25,5 +25,5 @@ The fix has three parts:
 - The tracks of the switching inputs (a, b, pass_off, sense, dd and the
   window nets) are kept one empty track apart.
 
-The same runs now give 29 to 30 fF on the dd nets, 48 fF on pass_off and
-14 fF on pass_on, and the near-end swing at typical reads 479 to 515 mV.
+The same runs now give 28 to 30 fF on the dd nets, 44 fF on pass_off and
+14 fF on pass_on, and the near-end swing at typical reads 476 to 504 mV.
