@@ -4,7 +4,8 @@
 .include $ROOT/benches/stim/prbs7_200.sp
 
 * link with recycling enabled
-xlink d vdd_tx near_p near_n far_p far_n rxout vdd_drv vdd_tx vdd_rx 0 link
+xtx d vdd_tx near_p near_n vdd_drv vdd_tx 0 txcore
+xfar near_p near_n far_p far_n rxout vdd_rx 0 far_end
 
 * supplies, one source per pin
 vdrv vdd_drv 0 {vdd}
@@ -17,7 +18,7 @@ rclock csrc clk 50
 cclock clk 0 10f
 
 .save v(clk) v(d) v(rxout) v(far_p) v(far_n) v(near_p) v(near_n) v(vdd_tx)
-+ v(xlink.xtx.pass_on) v(xlink.xtx.xdrv_p.up_gate) v(xlink.xtx.xdrv_n.up_gate)
++ v(xtx.pass_on) v(xtx.xdrv_p.up_gate) v(xtx.xdrv_n.up_gate)
 + i(vdrv) i(vtx) i(vrx)
 .tran 10p 684n
 
@@ -30,9 +31,9 @@ let vdd = v(vdd_tx)
 let i_drv = -i(vdrv)
 let i_tx = -i(vtx)
 let i_rx = -i(vrx)
-let pass_on = v(xlink.xtx.pass_on)
-let up_p = v(xlink.xtx.xdrv_p.up_gate)
-let up_n = v(xlink.xtx.xdrv_n.up_gate)
+let pass_on = v(xtx.pass_on)
+let up_p = v(xtx.xdrv_p.up_gate)
+let up_n = v(xtx.xdrv_n.up_gate)
 set wr_singlescale
 set wr_vecnames
 wrdata link.txt clk d vdd rxout far_p far_n i_drv i_tx i_rx near_p near_n pass_on up_p up_n

@@ -4,7 +4,8 @@
 .include $ROOT/benches/stim/prbs7_400.sp
 
 * link with recycling enabled
-xlink d vdd_tx near_p near_n far_p far_n rxout vdd_drv vdd_tx vdd_rx 0 link
+xtx d vdd_tx near_p near_n vdd_drv vdd_tx 0 txcore
+xfar near_p near_n far_p far_n rxout vdd_rx 0 far_end
 
 * supplies, one source per pin
 vdrv vdd_drv 0 {vdd}
