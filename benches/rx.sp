@@ -36,7 +36,8 @@ ccap_wire cap_out vss 10f
 
 .control
 set num_threads=1
-save v(in_p) v(rxout) v(half) i(vrx) i(vcap_p) v(xgain.out)
+save v(in_p) v(in_n) v(rxout) v(half) i(vrx) i(vcap_p) v(xgain.out)
+save v(xrx.fol_p) v(xrx.fol_n)
 
 * run both data edges
 tran 10p 60n
@@ -56,6 +57,14 @@ let delay_fall_ns = 1e9 * (out_fall - in_fall)
 let delay_rise_ns = 1e9 * (out_rise - in_rise)
 let delay_ns = max(delay_fall_ns, delay_rise_ns)
 
+* split each edge at the crossing of the follower outputs
+meas tran fol_fall when v(xrx.fol_p)=v(xrx.fol_n) td=20n cross=1
+meas tran fol_rise when v(xrx.fol_p)=v(xrx.fol_n) td=40n cross=1
+let follower_fall_ns = 1e9 * (fol_fall - in_fall)
+let follower_rise_ns = 1e9 * (fol_rise - in_rise)
+let core_fall_ns = 1e9 * (out_fall - fol_fall)
+let core_rise_ns = 1e9 * (out_rise - fol_rise)
+
 * integrate the charge of the 10 mV step
 meas tran step_charge integ i(vcap_p) from=9.9n to=15n
 let cin_ff = -1e15 * step_charge / 0.01
@@ -63,6 +72,7 @@ let cin_ff = -1e15 * step_charge / 0.01
 echo "rx bench figures"
 print rx_current_ua rx_current_max_ua
 print delay_rise_ns delay_fall_ns delay_ns
+print follower_rise_ns follower_fall_ns core_rise_ns core_fall_ns
 print cin_ff
 
 * sweep for the gain at the balance point
