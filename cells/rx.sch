@@ -71,7 +71,7 @@ C {lab_pin.sym} 1320 470 0 1 {name=l37 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1320 530 0 1 {name=l38 sig_type=std_logic lab=tail_n}
 C {lab_pin.sym} 1280 500 0 0 {name=l39 sig_type=std_logic lab=fol_n}
 C {lab_pin.sym} 1320 500 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {1.5u/0.25u: NMOS pair at 0.4 of the PMOS width, which puts the trip near the balance point} 1360 540 0 0 0.2 0.2 {}
+T {1.5u/0.25u: NMOS pair at 0.4 of the PMOS width, keeps the balance level near the output inverter trip} 1360 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=MN2 w=1.5u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 470 0 1 {name=l41 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1720 530 0 1 {name=l42 sig_type=std_logic lab=tail_n}

@@ -1,0 +1,82 @@
+Receiver followers bypassed by MIM capacitors
+=============================================
+
+The receiver keeps its two PMOS source followers and its self-biased Bazes
+core. Each follower is now bridged by a MIM capacitor of 8 um x 8 um (CFP,
+CFN, about 100 fF) from its gate, the line far end, to its source, the Bazes
+input. The follower still sets the DC level of fol_p and fol_n. The capacitor
+carries the edges.
+
+Operation
+---------
+
+A line step of 0.4 V reaches the follower output at once as about 0.33 V,
+because the capacitor works against the 20 fF or so that the node holds
+(follower source and well, Bazes gates, wire). On a falling line the follower
+PMOS then pulls the rest down. On a rising line the floor device (MKP, MKN)
+and the bias-gated source (MSP, MSN) charge the last 70 mV or so over about
+10 ns. The sign of fol_p - fol_n is right from the first tens of
+picoseconds, so the Bazes core no longer waits for the follower that rises.
+
+Because the edges no longer depend on the follower pull-up, the floor devices
+were cut from 0.3u/2u to 0.15u/4u. The lower follower current lowers both
+follower levels by about 50 mV, which gives the PMOS pair more drive at
+1.08 V. The current saved went to a core 1.5 times wider (tails, both pairs).
+The output inverter is unchanged.
+
+The capacitors carry no DC current, so the DC operating point and the
+offset are those of the resized circuit without them. They do lengthen the
+start-up, because the weak floors must charge them when vdd_rx comes up
+(startup testbench, worst of both supply orders and both data levels):
+
+=========  ==================  =================
+Corner     First receiver      With the bypass
+           (ns)                (ns)
+=========  ==================  =================
+typical    1.6                 28.5
+slow       7.0                 57.3
+fast       1.0                 14.2
+cold       51.6                160.6
+=========  ==================  =================
+
+The limit is 500 ns.
+
+Levels
+------
+
+Follower outputs with the far ends at 0 and 0.4 V (low and high) and with
+both at 0.2 V (balance), and the receiver current in both idle states. The
+figures are DC operating points of the schematic at each corner, from a deck
+in the build area with the kit's corner models.
+
+=========  ========  =========  ===========  ================  =================
+Corner     Low (V)   High (V)   Balance (V)  Current, in_p     Current, in_p
+                                             high (uA)         low (uA)
+=========  ========  =========  ===========  ================  =================
+typical    0.344     0.736      0.556        5.6               11.4
+slow       0.316     0.707      0.527        2.6               4.5
+fast       0.333     0.726      0.545        9.4               47.3
+cold       0.400     0.789      0.606        3.1               5.7
+=========  ========  =========  ===========  ================  =================
+
+The state with in_p low draws the most at the fast corner. There fol_n sits
+at 0.76 V with the core at 1.32 V, so both devices of the bias branch
+conduct. This state sets how wide the core can be.
+
+Cost
+----
+
+The input capacitance (rx.cin_ff) grows from 8.9 fF to 20.6 fF at the slow
+corner and from 8.7 fF to 16.2 fF at typical, 2% of the 1 pF far end. The
+bottom plate of each capacitor is on the line side, and its estimated
+parasitic is added to the in_p and in_n wire loads.
+
+Runs
+----
+
+Every figure is from the schematic, made with ``make netlists`` and then::
+
+    signoff sim signoff/sagrel.toml rx --corner CORNER
+    signoff sim signoff/sagrel.toml startup --corner CORNER
+
+for each of typical, slow, fast and cold.
