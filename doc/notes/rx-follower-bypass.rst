@@ -12,11 +12,12 @@ Operation
 
 A line step of 0.4 V reaches the follower output at once as about 0.33 V,
 because the capacitor works against the 20 fF or so that the node holds
-(follower source and well, Bazes gates, wire). On a falling line the follower
-PMOS then pulls the rest down. On a rising line the floor device (MKP, MKN)
-and the bias-gated source (MSP, MSN) charge the last 70 mV or so over about
-10 ns. The sign of fol_p - fol_n is right from the first tens of
-picoseconds, so the Bazes core no longer waits for the follower that rises.
+(follower source and well, Bazes gates, wire). The follower and its current
+sources then bring each output to its DC level within about 20 ns at slow.
+Right after an edge the output that rose sits about 25 mV below its level
+and the one that fell about 55 mV above it. The difference fol_p - fol_n
+follows the line difference from the first tens of picoseconds, so the
+Bazes core no longer waits for the follower that rises.
 
 Because the edges no longer depend on the follower pull-up, the floor devices
 were cut from 0.3u/2u to 0.15u/4u. The lower follower current lowers both
@@ -71,6 +72,12 @@ corner and from 8.7 fF to 16.2 fF at typical, 2% of the 1 pF far end. The
 bottom plate of each capacitor is on the line side, and its estimated
 parasitic is added to the in_p and in_n wire loads.
 
+The receiver current at idle fell (8.5 uA at typical, 28.4 uA at fast), but
+each edge now costs more charge in the wider core. On the 1010 pattern the
+receiver takes 0.092 pC per bit at typical and 0.212 pC per bit at fast
+(save1010), and the saving of recycling reads 20.15% at typical and 13.47% at
+fast.
+
 Runs
 ----
 
@@ -79,4 +86,5 @@ Every figure is from the schematic, made with ``make netlists`` and then::
     signoff sim signoff/sagrel.toml rx --corner CORNER
     signoff sim signoff/sagrel.toml startup --corner CORNER
 
-for each of typical, slow, fast and cold.
+for each of typical, slow, fast and cold, and ``save1010`` at typical and
+fast.
