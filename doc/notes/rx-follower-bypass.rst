@@ -73,10 +73,11 @@ bottom plate of each capacitor is on the line side, and its estimated
 parasitic is added to the in_p and in_n wire loads.
 
 The receiver current at idle fell (8.5 uA at typical, 28.4 uA at fast), but
-each edge now costs more charge in the wider core. On the 1010 pattern the
-receiver takes 0.092 pC per bit at typical and 0.212 pC per bit at fast
-(save1010), and the saving of recycling reads 20.15% at typical and 13.47% at
-fast.
+each edge costs more charge in the wider core. On the 1010 pattern
+(save1010) the receiver takes 0.092 pC per bit at typical, against 0.108 pC
+before, and 0.212 pC per bit at fast, against 0.204 pC. The saving of
+recycling reads 20.15% at typical (20.05% before) and 13.47% at fast
+(13.33% before).
 
 Runs
 ----
