@@ -132,6 +132,18 @@ the first receiver with one change.
      - 0.98
      - 14.2, 8.1, 33.0
 
+A fourth attempt kept the bypass capacitors and added a rhigh of
+0.5u x 50u (about 150 kohm) between fol_p and fol_n, with the core 1.25 times
+the first width. The resistor holds the settled follower difference at 0.14
+to 0.28 V, so the core no longer idles starved, while the capacitors still
+pass the full edge. The rx testbench read 0.49 ns at slow (9.9, 4.7 and
+29.3 uA at typical, slow and fast), but the input capacitance rose to
+42.5 fF, the gain fell to 23.0 dB and the offset sigma rose to 7.48 mV. In
+the PRBS7 link at slow the receiver part ranged from -0.14 to 0.83 ns with
+the data history, because the resistor and the capacitors settle in about
+18 ns, longer than a bit, and the link delay stayed at 3.26 ns. It was not
+kept.
+
 A random search over the sizes of the first topology (80 sets, kept only
 with at most 15 uA at typical and 31 uA at fast) found no set faster than
 the first receiver. A second search with the bypass capacitors (100 sets)
@@ -144,13 +156,15 @@ less than 0.15 ns or cost more than the budget at fast.
 Remaining gap
 -------------
 
-At the typical corner, where the receiver may draw 15 uA, the first receiver
-already took 0.57 ns. A self-biased core of this kind draws its current from
-the overdrive that the supply leaves above both thresholds, so its current
-spreads by a factor of four to eight between slow and fast. Meeting 0.45 ns at
-slow within 32 uA at fast needs a bias that does not follow that overdrive,
-for example tail and follower currents mirrored from a reference. That is a
-change of the receiver architecture and is not made here.
+With the bypass in place, widening the core two to six times left the slow
+delay between 0.73 and 0.91 ns while the fast current rose to 35 to 84 uA
+(a deck in the build area with the rx testbench drive), because the wider
+core loads the follower outputs and its bias node still swings by about
+0.33 V on each edge. At the typical corner, where the receiver may draw
+15 uA, the first receiver already took 0.57 ns. Reaching 0.45 ns at slow
+therefore needs a core that stays biased in both data states without the
+current that this core then draws at fast. No such core was found within the
+receiver architecture, and the row stays open.
 
 Runs
 ----
