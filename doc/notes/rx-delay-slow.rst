@@ -34,13 +34,14 @@ times wider.
 Cause
 -----
 
-At 1.08 V the follower outputs idle at about 0.32 and 0.71 V, so in either
-data state one branch of the Bazes core has its NMOS or its PMOS below
-threshold, and the core draws 0.4 to 1.1 uA at slow. The bias node then sits
-near 0.34 or 0.70 V and turns one tail off. On each edge the bias node must
-swing about 0.33 V, charged by a few microamperes, before the tail that the
-output needs turns on. At the fast corner the same core draws 36 uA in the
-state with in_p low, because there both devices of the bias branch conduct.
+At 1.08 V the follower outputs of the first receiver idle at about 0.38 and
+0.76 V, so in either data state one branch of the Bazes core has its NMOS or
+its PMOS below threshold, and the core draws 0.1 to 1.9 uA at slow. The bias
+node then sits near 0.32 or 0.65 V and turns one tail off. On each edge the
+bias node must swing about 0.33 V, charged by a few microamperes, before the
+tail that the output needs turns on. At the fast corner the same core draws
+19 uA in the state with in_p low, because there both devices of the bias
+branch conduct.
 The current that speed at slow would need is therefore paid four to eight
 times over at fast, where the receiver current is held under 32 uA.
 
@@ -144,9 +145,10 @@ the data history, because the resistor and the capacitors settle in about
 18 ns, longer than a bit, and the link delay stayed at 3.26 ns. It was not
 kept.
 
-A random search over the sizes of the first topology (80 sets, kept only
-with at most 15 uA at typical and 31 uA at fast) found no set faster than
-the first receiver. A second search with the bypass capacitors (100 sets)
+The following runs used decks in the build area with the rx testbench
+drive and the kit's corner models. A random search over the sizes of the
+first topology (80 sets, kept only with at most 15 uA at typical and 31 uA
+at fast) found no set faster than the first receiver. A second search with the bypass capacitors (100 sets)
 found none faster than the chosen sizes. Degenerating both tails with 3 to
 10 kohm cut the fast current to 14 to 21 uA but slowed the slow corner to
 0.96 to 1.38 ns. A three-inverter output stage, a resistor between bias and
