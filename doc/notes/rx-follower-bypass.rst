@@ -21,7 +21,7 @@ Bazes core no longer waits for the follower that rises.
 
 Because the edges no longer depend on the follower pull-up, the floor devices
 were cut from 0.3u/2u to 0.15u/4u. The lower follower current lowers both
-follower levels by about 50 mV, which gives the PMOS pair more drive at
+follower levels by about 55 mV, which gives the PMOS pair more drive at
 1.08 V. The current saved went to a core 1.5 times wider (tails, both pairs).
 The output inverter is unchanged.
 
@@ -61,7 +61,7 @@ cold       0.400     0.789      0.606        3.1               5.7
 =========  ========  =========  ===========  ================  =================
 
 The state with in_p low draws the most at the fast corner. There fol_n sits
-at 0.76 V with the core at 1.32 V, so both devices of the bias branch
+at 0.73 V with the core at 1.32 V, so both devices of the bias branch
 conduct. This state sets how wide the core can be.
 
 Cost
