@@ -12,6 +12,8 @@ C {ipin.sym} -300 -200 0 0 {name=p1 lab=a}
 C {ipin.sym} -300 -170 0 0 {name=p2 lab=b}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=sense}
 C {ipin.sym} -300 -110 0 0 {name=p4 lab=pass_off}
+C {ipin.sym} -300 -230 0 0 {name=p9 lab=pass_on}
+C {opin.sym} -300 40 0 0 {name=p10 lab=up_low}
 C {iopin.sym} -300 -80 0 0 {name=p5 lab=line}
 C {iopin.sym} -300 -50 0 0 {name=p6 lab=vdd_drv}
 C {iopin.sym} -300 -20 0 0 {name=p7 lab=vdd}
@@ -28,24 +30,24 @@ C {lab_pin.sym} 320 -30 0 0 {name=l6 sig_type=std_logic lab=line}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {3u/0.13u, ng=2: pull-down, line low within a bit} 370 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNA1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNA1 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l9 sig_type=std_logic lab=pass_off}
 C {lab_pin.sym} 620 -30 0 0 {name=l10 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=up_s1}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {1u: four-high stack, pull-up on 0.1 ns after pass_off} 670 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNA2 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.5u: four-high stack, pull-up on soon after pass_off} 670 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNA2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l13 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 920 -30 0 0 {name=l14 sig_type=std_logic lab=up_s1}
 C {lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=up_s2}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {0.6u: smaller gate on the weak sense node} 970 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNA3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1u: sense is now pulled high by MPS, not by the weak sensing PMOS} 970 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNA3 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l17 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1220 -30 0 0 {name=l18 sig_type=std_logic lab=up_s2}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=up_s3}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MNA4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MNA4 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l21 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1520 -30 0 0 {name=l22 sig_type=std_logic lab=up_s3}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 sig_type=std_logic lab=vss}
@@ -61,39 +63,40 @@ C {lab_pin.sym} 320 230 0 0 {name=l30 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 320 170 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 200 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {1u: raises the sense input threshold} 370 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MPA3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MPA3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 200 0 0 {name=l33 sig_type=std_logic lab=b}
 C {lab_pin.sym} 620 230 0 0 {name=l34 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 620 170 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 200 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MPA4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MPA4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 200 0 0 {name=l37 sig_type=std_logic lab=a}
 C {lab_pin.sym} 920 230 0 0 {name=l38 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 920 170 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 200 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNU w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNU w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 0 {name=l41 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 1220 170 0 0 {name=l42 sig_type=std_logic lab=up_gate}
 C {lab_pin.sym} 1220 230 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MPU w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MPU w=3.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 200 0 0 {name=l45 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 1520 230 0 0 {name=l46 sig_type=std_logic lab=up_gate}
 C {lab_pin.sym} 1520 170 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 200 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {2.5u: raises the pull-up gate in about 50 ps} 1570 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 400 0 0 {name=l49 sig_type=std_logic lab=pass_off}
-C {lab_pin.sym} 20 370 0 0 {name=l50 sig_type=std_logic lab=pass_on_local}
+T {3.5u/1.5u: raises the pull-up gate fast and drops it at once when a or b falls} 1570 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNL w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 400 0 0 {name=l49 sig_type=std_logic lab=up_gate}
+C {lab_pin.sym} 20 370 0 0 {name=l50 sig_type=std_logic lab=up_low}
 C {lab_pin.sym} 20 430 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MPP w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 400 0 0 {name=l53 sig_type=std_logic lab=pass_off}
-C {lab_pin.sym} 320 430 0 0 {name=l54 sig_type=std_logic lab=pass_on_local}
+T {0.6u/0.3u: up_low rises only once up_gate is well below mid-supply} 70 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MPL w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 400 0 0 {name=l53 sig_type=std_logic lab=up_gate}
+C {lab_pin.sym} 320 430 0 0 {name=l54 sig_type=std_logic lab=up_low}
 C {lab_pin.sym} 320 370 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 400 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MPD1 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 400 0 0 {name=l57 sig_type=std_logic lab=pass_on_local}
+C {lab_pin.sym} 580 400 0 0 {name=l57 sig_type=std_logic lab=pass_on}
 C {lab_pin.sym} 620 430 0 0 {name=l58 sig_type=std_logic lab=d_s1}
 C {lab_pin.sym} 620 370 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 400 0 0 {name=l60 sig_type=std_logic lab=vdd}
@@ -109,7 +112,7 @@ C {lab_pin.sym} 1220 430 0 0 {name=l66 sig_type=std_logic lab=down_gate}
 C {lab_pin.sym} 1220 370 0 0 {name=l67 sig_type=std_logic lab=d_s2}
 C {lab_pin.sym} 1220 400 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=MND1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 400 0 0 {name=l69 sig_type=std_logic lab=pass_on_local}
+C {lab_pin.sym} 1480 400 0 0 {name=l69 sig_type=std_logic lab=pass_on}
 C {lab_pin.sym} 1520 370 0 0 {name=l70 sig_type=std_logic lab=down_gate}
 C {lab_pin.sym} 1520 430 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 400 0 0 {name=l72 sig_type=std_logic lab=vss}
@@ -134,6 +137,16 @@ T {pull-down gate wire} 970 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l85 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 1200 630 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MPS w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 600 0 0 {name=l195 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1520 630 0 0 {name=l196 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1520 570 0 0 {name=l197 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 600 0 0 {name=l198 sig_type=std_logic lab=vdd}
+T {0.3u: sense high while the line is to be low, so it is ready at the next rise} 1570 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 400 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1800 370 0 0 {name=l199 sig_type=std_logic lab=up_low}
+C {lab_pin.sym} 1800 430 0 0 {name=l200 sig_type=std_logic lab=vss}
+T {up_low route to the pulse generator} 1870 440 0 0 0.2 0.2 {}
 T {hold path} -300 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MRP1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 800 0 0 {name=l87 sig_type=std_logic lab=down_gate}
