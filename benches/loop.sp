@@ -12,7 +12,8 @@ vdata data 0 pwl(0 0 10n 0 10.1n {vdd})
 rdata data d 50
 
 * link with recycling on
-xlink d tx near_p near_n far_p far_n rxout drv tx rx 0 link
+xtx d tx near_p near_n drv tx 0 txcore
+xfar near_p near_n far_p far_n rxout rx 0 far_end
 
 * Load the held line with about 1 uA, so that the loop has to top it up.
 * Without it the line keeps its charge after cut-off and a silent loop
@@ -21,7 +22,7 @@ xhold far_p 0 0 rhigh w=0.5u l=135u m=1 b=0
 
 .control
 set num_threads=1
-save v(tx) v(far_p) v(near_p) v(xlink.xtx.xdrv_p.up_gate) v(xlink.xtx.sense_p)
+save v(tx) v(far_p) v(near_p) v(xtx.xdrv_p.up_gate) v(xtx.sense_p)
 tran 10p 350n
 
 * preset every figure so that a failed measure is caught
@@ -38,7 +39,7 @@ let far_end = missing
 * first cut-off, the pull-up gate falling
 meas tran vsup find v(tx) at=5n
 let half = vsup/2
-meas tran cut when v(xlink.xtx.xdrv_p.up_gate)=half fall=1 from=10n
+meas tran cut when v(xtx.xdrv_p.up_gate)=half fall=1 from=10n
 let start = cut + 2n
 
 * far-end ripple from 2 ns after the cut-off to the end
@@ -59,7 +60,7 @@ foreach name vsup cut far_max far_min far_end late_max late_min
 end
 
 * count top-ups as rising crossings of the pull-up gate
-let gate_high = v(xlink.xtx.xdrv_p.up_gate) gt half
+let gate_high = v(xtx.xdrv_p.up_gate) gt half
 let points = length(gate_high)
 let after = time gt start
 let rising = (gate_high[1,points-1] - gate_high[0,points-2]) gt 0.5

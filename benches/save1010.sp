@@ -19,14 +19,16 @@ vdata_off data_off 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rdata_off data_off d_off 50
 
 * links, rc_en tied to the logic supply or to ground
-xon d_on tx_on near_p_on near_n_on far_p_on far_n_on rxout_on drv_on tx_on rx_on 0 link
-xoff d_off 0 near_p_off near_n_off far_p_off far_n_off rxout_off drv_off tx_off rx_off 0 link
+xtx_on d_on tx_on near_p_on near_n_on drv_on tx_on 0 txcore
+xfar_on near_p_on near_n_on far_p_on far_n_on rxout_on rx_on 0 far_end
+xtx_off d_off 0 near_p_off near_n_off drv_off tx_off 0 txcore
+xfar_off near_p_off near_n_off far_p_off far_n_off rxout_off rx_off 0 far_end
 
 .control
 set num_threads=1
 save i(vdrv_on) i(vtx_on) i(vrx_on) i(vdrv_off) i(vtx_off) i(vrx_off) v(tx_on)
 + v(near_p_on) v(near_n_on) v(far_p_on) v(far_n_on) v(far_p_off) v(far_n_off)
-+ v(xon.xtx.pass_on) v(xon.xtx.xdrv_p.up_gate) v(xon.xtx.xdrv_n.up_gate) v(xon.xtx.xpulse.window)
++ v(xtx_on.pass_on) v(xtx_on.xdrv_p.up_gate) v(xtx_on.xdrv_n.up_gate) v(xtx_on.xpulse.window)
 tran 5p 120n
 
 * preset every figure so that a failed measure is caught
@@ -58,17 +60,17 @@ meas tran q_tx_off integ i(vtx_off) from=20n to=120n
 meas tran q_rx_off integ i(vrx_off) from=20n to=120n
 
 * break-before-make: pass gate on while a pull-up conducts
-let pass_high = v(xon.xtx.pass_on) gt 0.3
-let up_p_on = (v(xon.xtx.xdrv_p.up_gate) - v(near_p_on)) gt 0.3
-let up_n_on = (v(xon.xtx.xdrv_n.up_gate) - v(near_n_on)) gt 0.3
+let pass_high = v(xtx_on.pass_on) gt 0.3
+let up_p_on = (v(xtx_on.xdrv_p.up_gate) - v(near_p_on)) gt 0.3
+let up_n_on = (v(xtx_on.xdrv_n.up_gate) - v(near_n_on)) gt 0.3
 let overlap_flag = pass_high * ((up_p_on + up_n_on) gt 0.5)
 meas tran overlap integ overlap_flag from=20n to=120n
 
 * window of the last rising data edge
 meas tran vsup find v(tx_on) at=1n
 let half = vsup/2
-meas tran window_rise when v(xon.xtx.xpulse.window)=half rise=1 from=114n
-meas tran window_fall when v(xon.xtx.xpulse.window)=half fall=1 from=114n
+meas tran window_rise when v(xtx_on.xpulse.window)=half rise=1 from=114n
+meas tran window_fall when v(xtx_on.xpulse.window)=half fall=1 from=114n
 
 * far-end swing 0.2 ns before the last two bits end
 meas tran p_high_on find v(far_p_on) at=119.8n
