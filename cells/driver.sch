@@ -251,13 +251,19 @@ C {lab_pin.sym} -20 1600 0 0 {name=l151 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 1570 0 0 {name=l152 sig_type=std_logic lab=hold_s}
 C {lab_pin.sym} 20 1630 0 0 {name=l153 sig_type=std_logic lab=hold_t1}
 C {lab_pin.sym} 20 1600 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {0.15u/1u: tail and enable on a and b, about 1 uA} 70 1640 0 0 0.2 0.2 {}
+T {0.15u/1u: tail and enable, about 1 uA} 70 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1600 0 0 {name=MHT2 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1600 0 0 {name=l155 sig_type=std_logic lab=b}
 C {lab_pin.sym} 320 1570 0 0 {name=l156 sig_type=std_logic lab=hold_t1}
-C {lab_pin.sym} 320 1630 0 0 {name=l157 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 1630 0 0 {name=l157 sig_type=std_logic lab=hold_t2}
 C {lab_pin.sym} 320 1600 0 0 {name=l158 sig_type=std_logic lab=vss}
 T {as MHT1} 370 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MHT3 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1600 0 0 {name=l159 sig_type=std_logic lab=pass_off}
+C {lab_pin.sym} 620 1570 0 0 {name=l160 sig_type=std_logic lab=hold_t2}
+C {lab_pin.sym} 620 1630 0 0 {name=l161 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1600 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {as MHT1} 670 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1600 0 0 {name=MHL w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 1600 0 0 {name=l163 sig_type=std_logic lab=hold_d}
 C {lab_pin.sym} 920 1630 0 0 {name=l164 sig_type=std_logic lab=hold_d}
@@ -287,13 +293,19 @@ C {lab_pin.sym} 280 1800 0 0 {name=l179 sig_type=std_logic lab=a}
 C {lab_pin.sym} 320 1830 0 0 {name=l180 sig_type=std_logic lab=hold_gate}
 C {lab_pin.sym} 320 1770 0 0 {name=l181 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 320 1800 0 0 {name=l182 sig_type=std_logic lab=vdd_drv}
-T {0.15u: hold device off while the line is to be low or shared} 370 1840 0 0 0.2 0.2 {}
+T {0.15u: hold device off while the line is low or shared} 370 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=MHU2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 1800 0 0 {name=l183 sig_type=std_logic lab=b}
 C {lab_pin.sym} 620 1830 0 0 {name=l184 sig_type=std_logic lab=hold_gate}
 C {lab_pin.sym} 620 1770 0 0 {name=l185 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 620 1800 0 0 {name=l186 sig_type=std_logic lab=vdd_drv}
 T {as MHU1} 670 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=MHU3 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 1800 0 0 {name=l187 sig_type=std_logic lab=pass_off}
+C {lab_pin.sym} 920 1830 0 0 {name=l188 sig_type=std_logic lab=hold_gate}
+C {lab_pin.sym} 920 1770 0 0 {name=l189 sig_type=std_logic lab=vdd_drv}
+C {lab_pin.sym} 920 1800 0 0 {name=l190 sig_type=std_logic lab=vdd_drv}
+T {as MHU1} 970 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MHS w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1800 0 0 {name=l191 sig_type=std_logic lab=sample}
 C {lab_pin.sym} 1220 1830 0 0 {name=l192 sig_type=std_logic lab=hold_src}

@@ -30,19 +30,20 @@ C {lab_pin.sym} 280 0 0 0 {name=l5 sig_type=std_logic lab=d}
 C {lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=dd_b}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R1 w=0.5u l=6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R1 w=0.5u l=7u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l25 sig_type=std_logic lab=d}
 C {lab_pin.sym} 0 230 0 0 {name=l26 sig_type=std_logic lab=delay_1}
-T {rhigh 0.5u x 6u from the d pin: the window is mostly this RC, little gate delay} 70 240 0 0 0.2 0.2 {}
+T {rhigh 0.5u x 7u from the d pin: the window is mostly this RC, little gate delay} 70 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 0 0 {name=l27 sig_type=std_logic lab=delay_1}
 C {lab_pin.sym} 300 230 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {3u x 3u MIM: window about 0.55 ns at typical} 370 240 0 0 0.2 0.2 {}
+T {3u x 3u MIM: window about 0.6 ns at typical, for the saving there} 370 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MND2 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 200 0 0 {name=l29 sig_type=std_logic lab=delay_1}
 C {lab_pin.sym} 620 170 0 0 {name=l30 sig_type=std_logic lab=dd_del_b}
 C {lab_pin.sym} 620 230 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {0.6u/1.2u: detects the RC node, light load on it} 670 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MPD2 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 200 0 0 {name=l33 sig_type=std_logic lab=delay_1}
 C {lab_pin.sym} 920 230 0 0 {name=l34 sig_type=std_logic lab=dd_del_b}
@@ -53,6 +54,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l41 sig_type=std_logic lab=dd_del_b}
 C {lab_pin.sym} 20 370 0 0 {name=l42 sig_type=std_logic lab=dd_del}
 C {lab_pin.sym} 20 430 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {0.6u/1.2u: restores dd_del one gate after dd_del_b} 70 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MPD3 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 400 0 0 {name=l45 sig_type=std_logic lab=dd_del_b}
 C {lab_pin.sym} 320 430 0 0 {name=l46 sig_type=std_logic lab=dd_del}
@@ -75,6 +77,7 @@ C {lab_pin.sym} 1180 400 0 0 {name=l208 sig_type=std_logic lab=up_low_p}
 C {lab_pin.sym} 1220 430 0 0 {name=l209 sig_type=std_logic lab=pass_on_b}
 C {lab_pin.sym} 1220 370 0 0 {name=l210 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 400 0 0 {name=l211 sig_type=std_logic lab=vdd}
+T {0.3u: enable inputs change only at a late cut-off} 1270 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MPE4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 400 0 0 {name=l212 sig_type=std_logic lab=up_low_n}
 C {lab_pin.sym} 1520 430 0 0 {name=l213 sig_type=std_logic lab=pass_on_b}
@@ -157,7 +160,7 @@ C {lab_pin.sym} 580 1000 0 0 {name=l121 sig_type=std_logic lab=pass_on}
 C {lab_pin.sym} 620 970 0 0 {name=l122 sig_type=std_logic lab=pass_off}
 C {lab_pin.sym} 620 1030 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1000 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {input on the pass gates' gate node for break-before-make} 670 1040 0 0 0.2 0.2 {}
+T {0.6u/1.5u: input on the pass gates' gate node for break-before-make, fast rise} 670 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=MPF w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 1000 0 0 {name=l125 sig_type=std_logic lab=pass_on}
 C {lab_pin.sym} 920 1030 0 0 {name=l126 sig_type=std_logic lab=pass_off}

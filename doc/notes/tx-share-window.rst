@@ -11,7 +11,7 @@ Window
 ------
 
 The delayed copy of the data comes from one RC stage that is fed from the
-``d`` pin itself: a kit rhigh resistor of 0.5 um by 6 um into a 3 um by
+``d`` pin itself: a kit rhigh resistor of 0.5 um by 7 um into a 3 um by
 3 um MIM capacitor (node ``delay_1``). One inverter detects the RC node and
 gives ``dd_del_b``, and a second inverter restores ``dd_del``. The input
 buffer gives ``dd_b`` from ``d``, and no second buffer stage is used.
@@ -64,9 +64,11 @@ sense node through its 0.15 um by 2 um PMOS, which at the slow corner took
 several nanoseconds and left the node near 0.66 V against the leakage of the
 2.8 um NMOS. The pull-up then turned on late at the next rising edge.
 
-In the hold path the tail and preset devices on ``pass_off`` (MHT3, MHU3)
-are removed. The hold path is enabled by ``a`` and ``b`` only, which are
-never both high while the window is open.
+The sampled hold path is unchanged. Removing its tail and preset devices on
+``pass_off`` (MHT3, MHU3) was tried, because ``a`` and ``b`` are never both
+high while the window is open. It gave 0.46 points of saving at typical, but
+it moved the held level and raised the loop ripple at typical from 1.94 mV to
+5.42 mV, so the devices stay.
 
 Ports
 -----
