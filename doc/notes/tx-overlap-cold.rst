@@ -32,8 +32,8 @@ schematic:
 ========  ==========  ==========
 Corner    overlap_ps  saving_pct
 ========  ==========  ==========
-typical   0           21.12
-slow      0           24.55
-fast      0           14.52
-cold      0           21.31
+typical   0           21.64
+slow      0           25.35
+fast      0           14.68
+cold      0           22.89
 ========  ==========  ==========

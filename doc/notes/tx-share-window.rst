@@ -86,3 +86,31 @@ txcore       d, rc_en, line_p, line_n, vdd_drv, vdd_tx, vss (unchanged)
 The pass gate node is ``xtx.pass_on`` at the txcore level, because
 ``pass_on`` is a port of the pulse generator. The pull-up gates are
 ``xtx.xdrv_p.up_gate`` and ``xtx.xdrv_n.up_gate``.
+
+Results
+-------
+
+Every figure below is from the schematic, each from
+``signoff sim signoff/sagrel.toml BENCH --corner CORNER`` with the testbench
+named in the column. The window is ``window_ps`` of save1010, the delay is
+``delay_ns`` of prbs7 with the receiver unchanged.
+
+========  =========  ==========  ==========  ======  ========  ==========
+Corner    window_ps  saving_pct  overlap_ps  errors  delay_ns  swing, mV
+========  =========  ==========  ==========  ======  ========  ==========
+typical   630.6      21.64       0           0       2.04      457 to 471
+slow      884.9      25.35       0           0       3.35      438 to 464
+fast      425.2      14.68       0           0       1.45      432 to 446
+cold      1067.8     22.89       0           0       4.63      418 to 497
+========  =========  ==========  ==========  ======  ========  ==========
+
+With 10 fixed-seed mismatch samples at typical
+(``signoff sim signoff/sagrel.toml save1010 --corner typical --samples 10``)
+the saving read 20.68 to 23.37 %, the overlap 0 ps in every sample, and no
+sample failed gmin or source stepping.
+
+The window still spreads 2.5 times over the corners, as in the first circuit,
+because its detecting inverter and the rhigh resistor both slow down at the
+slow and cold corners. A window that tracks the sharing time is not reached,
+and the note on the transmitter delay at the slow corner gives the reason.
+
