@@ -41,7 +41,7 @@ C {lab_pin.sym} 880 0 0 0 {name=l13 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 920 -30 0 0 {name=l14 sig_type=std_logic lab=up_s1}
 C {lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=up_s2}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {1u: sense is now pulled high by MPS, not by the weak sensing PMOS} 970 40 0 0 0.2 0.2 {}
+T {1u: sense is held high by MPS until the window closes} 970 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNA3 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l17 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1220 -30 0 0 {name=l18 sig_type=std_logic lab=up_s2}

@@ -33,7 +33,7 @@ C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R1 w=0.5u l=7u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l25 sig_type=std_logic lab=d}
 C {lab_pin.sym} 0 230 0 0 {name=l26 sig_type=std_logic lab=delay_1}
-T {rhigh 0.5u x 7u from the d pin: the window is mostly this RC, little gate delay} 70 240 0 0 0.2 0.2 {}
+T {rhigh 0.5u x 7u from the d pin: sets most of the window at typical} 70 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 0 0 {name=l27 sig_type=std_logic lab=delay_1}
 C {lab_pin.sym} 300 230 0 0 {name=l28 sig_type=std_logic lab=vss}
