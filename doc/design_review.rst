@@ -5,7 +5,10 @@ The plan was reviewed before any circuit was drawn, with only the
 specification, the plan and the locked limits in hand. Each finding below
 comes with the case that breaks the plan, its severity, the change made and
 the testbench or test that now covers it. A second reading of the plan added
-findings 11 and 12.
+findings 11 and 12. Findings 13 to 18 come from the review of the first
+whole circuit, which reran its testbenches at the corners and with 10
+fixed-seed mismatch samples. Later findings come from the reviews of the
+blocks whose scheme changed afterwards.
 
 .. list-table::
    :header-rows: 1
@@ -45,12 +48,11 @@ findings 11 and 12.
        from vdd_drv through the pass gate into the other pull-down.
      - serious
      - Break-before-make. Each driver enable is gated by the inverse of the
-       pass-gate gate node.
+       pass-gate gate node, and the window opens only once both pull-up
+       gates are low (finding 17).
      - ``save1010`` prints the overlap of the pass gate and the pull-up
        gates, the project row ``overlap`` holds it to 0 ps at every corner,
-       and the saving rows judge the charge. The row is missed at cold,
-       where the window opens before a pull-up that is still on has turned
-       off, and it stays on the list of open items.
+       and the saving rows judge the charge.
    * - 5
      - Sampling bit k at t_k + 1.5T reads bit k+1 on a fast link.
      - serious
@@ -119,3 +121,79 @@ findings 11 and 12.
        The load showed a ripple of 72 to 120 mV with a bang-bang pull-up.
        Each driver now has a sampled linear hold path, and the ripple row is
        met at every corner.
+   * - 13
+     - The delay at the slow corner is 3.59 ns on the schematic against
+       2.0 ns. The pull-up turns on 1.15 ns after the share starts, though
+       the near ends are equal after 0.45 ns, then gives at most 0.5 mA, and
+       the receiver needs 1.18 ns after the far-end crossing at 7.9 uA.
+     - serious
+     - The window now comes from one RC stage fed from the d pin, the pull-up
+       gate falls at once on a data change, and the pull-down gate takes
+       pass_on directly. The receiver followers are bypassed by MIM
+       capacitors and the core is 1.5 times wider at a lower idle current.
+       The schematic reads 3.35 ns at slow, so the row is still missed: a
+       saving of 20% at typical needs about 0.5 ns of window, which comes out
+       1.4 times longer at slow, and the receiver reads 0.76 ns at slow
+       against 0.50 ns. The attempts are in the notes on the transmitter
+       delay and the receiver delay at slow.
+     - ``prbs7`` prints the four stages of the delay (``stage_share_ns``,
+       ``stage_pullup_ns``, ``stage_far_ns``, ``stage_rx_ns``) at every
+       corner, with tcltest cases ``stage-8.1`` to ``stage-8.14``. The row
+       ``delay_slow`` judges the extracted core, and it is on the list of
+       open items.
+   * - 14
+     - The held line moves with the hold pair's mismatch. The loop testbench
+       with 10 samples reads up to 11.7 mV at typical and 20.4 mV at cold.
+     - serious
+     - Not fixed. Four sizings of the pair and mirror were tried (note on the
+       held level under mismatch). The larger mirror narrows the spread, but
+       each sizing leaves the line held 4 to 6 mV from its peak, and the
+       spread adds to that.
+     - The project row ``loop_mismatch`` (``loop.ripple_mv``, 10 samples at
+       typical) is on the list of open items. Cold with 10 samples was run
+       once outside CI and read 2.73 to 18.15 mV.
+   * - 15
+     - The typical saving fails under mismatch, with 18.96% and 19.92% in 2
+       of 9 samples, and recycling adds 0.093 pC per transition to vdd_tx.
+     - serious
+     - The window closes when sharing is mostly done and the pass-gate path
+       was resized, and the receiver draws less at typical. The schematic
+       reads 21.64% nominal and 20.68 to 23.37% over 10 samples.
+     - The project row ``saving_mismatch`` (``save1010.saving_pct``, 10
+       samples at typical) with the extracted core.
+   * - 16
+     - A link with mismatch may have no operating point, because a held-high
+       line's DC state is a balance of leakage through the hold path. ngspice
+       then starts the transient from a transient operating point without an
+       error.
+     - serious
+     - Not fixed in the hold path. Every sample at typical converges, but
+       samples 1 and 5 of the loop testbench at cold with 10 samples fail
+       gmin and source stepping.
+     - ``scripts/check_op.tcl`` counts transient operating points in each
+       run's log (tcltest cases ``op-1.1`` to ``op-1.9``), and the project
+       rows ``prbs7_op``, ``save1010_op`` and ``loop_op`` hold the count to 0
+       at every corner and, with the ``_mismatch`` rows, in every sample at
+       typical. The cold case is on the list of open items.
+   * - 17
+     - The pass gates open while a pull-up still conducts at cold, 148 ps
+       per bit, because the window opens before a pull-up below its trip
+       point has turned off.
+     - moderate
+     - The pass gates are driven by a NAND4 of the window, rc_en and an
+       up_low signal from each driver, so the window opens only once both
+       pull-up gates are low. The pull-up gate now falls at once on a data
+       change, without which the window was lost at cold.
+     - The project row ``overlap`` at every corner reads 0 ps on the
+       schematic.
+   * - 18
+     - The window spreads 2.5 times over the corners, from 0.36 ns at fast
+       to 0.89 ns at cold.
+     - minor
+     - The window is one RC stage fed from the d pin and one detecting
+       inverter, with no other gate between opening and closing. It still
+       spreads from 0.43 ns at fast to 1.07 ns at cold, because the
+       detecting inverter slows down with the corner while the RC grows
+       only 1.2 times. No window that is shorter at slow than at typical
+       was found.
+     - ``save1010`` prints ``window_ps`` at every corner.
