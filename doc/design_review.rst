@@ -197,3 +197,40 @@ blocks whose scheme changed afterwards.
        only 1.2 times. No window that is shorter at slow than at typical
        was found.
      - ``save1010`` prints ``window_ps`` at every corner.
+   * - 19
+     - At the fast corner the receiver with bypassed followers draws 47.3 uA
+       with in_p low and 9.4 uA with in_p high, against the plan's 40 uA,
+       and the row on the mean of both states (28.4 uA) does not see it.
+       With fol_n high the bias node falls and opens both tails and the
+       follower sources, which share its gate. A DC sweep reaches about
+       70 uA when the line common mode falls to 0.1 V.
+     - serious
+     - The worst idle state is held to 40 uA by its own row, and the
+       follower sources and the tails are to be decoupled from the low bias
+       state.
+     - The project row ``rx_current_worst`` (``rx.rx_current_max_ua``) at
+       every corner, and the receiver charge that ``save1010`` prints at
+       fast.
+   * - 20
+     - On the link's own edge, where both lines first meet at mid-swing and
+       then part, the bypass capacitor passes only about 83% of the rising
+       line's step, and the follower lags 164 ps at typical and 181 ps at
+       slow, against 98 ps and 155 ps before the bypass. The receiver bench's
+       abrupt step hides this.
+     - moderate
+     - None within the bypass alone, because a stronger follower pull-up
+       costs current at fast (finding 19). The receiver stage is judged in
+       the link instead.
+     - ``prbs7`` prints ``stage_rx_ns``, the far-end crossing to rxout, at
+       every corner.
+   * - 21
+     - The follower lag depends on the data history. After 24 equal bits at
+       slow, 24 to 38 mV of the old data remain between the follower outputs
+       at the far-end crossing, and the lag ranges from -0.13 to 0.22 ns.
+     - minor
+     - As finding 20. On PRBS7 at slow the spread of the receiver stage is
+       still narrower than before the bypass (0.75 to 1.05 ns against 0.95 to
+       1.32 ns).
+     - ``prbs7`` at slow, whose longest runs are seven bits, prints the
+       worst receiver stage.
+
