@@ -3,25 +3,28 @@
 SAGREL is a differential low-swing link with charge recycling on IHP SG13G2.
 It carries the sensor-to-processor bus of a wearable SoC that runs from a
 coin cell, at 200 Mb/s over two on-chip lines of 2 pF and 500 ohm each. The
-transmitter drives the lines to about 0.4 V with all-NMOS push-pull drivers,
-and at every data transition NMOS pass gates join the two lines for a short
+transmitter drives the lines to about 0.45 V with all-NMOS push-pull drivers.
+At every data transition, NMOS pass gates join the two lines for a short
 window, so the line that rises starts from about mid-swing and part of its
-charge comes from the line that falls. A ratioed sensing inverter cuts each
-pull-up off near 0.4 V, and a sampled hold path in the driver then keeps the
-high line at the level it reached, against leakage and load. A self-biased
-Bazes receiver with PMOS level-shifting followers turns the small swing back
-into CMOS levels. The figure that matters is supply charge per bit.
+charge comes from the line that falls. The window opens only once both
+pull-up gates are low, and each driver takes its new state only once the pass
+gates are off. A ratioed sensing inverter cuts each pull-up off near 0.45 V,
+and a sampled hold path in the driver then keeps the high line at the level
+it reached. A self-biased Bazes receiver turns the small swing back into CMOS
+levels. Two PMOS source followers lift its inputs to about half the supply,
+and a MIM capacitor across each follower carries the edges. The figure that
+matters is supply charge per bit.
 
 ```
-            +--------------------------- txcore ----------------------------+
- d  ------->| input buffer -> MIM-loaded delay chain -> window = dd xor dd_del|
- rc_en ---->|                     |                 |                       |
-            |  and(dd, dd_del, sense_p, pass_off) -> driver p --+-- line_p ---+--[1p-500R-1p]--+
-            |  sense_inv p (ratioed, trip 0.4 V) <---------------+            |                |
-            |  pass_gate (window and rc_en) between line_p and line_n         |          rx: PMOS followers,
-            |  sense_inv n (ratioed, trip 0.4 V) <---------------+            |          Bazes core, inverter --> rxout
-            |  and(dd_b, dd_del_b, sense_n, pass_off) -> driver n +-- line_n --+--[1p-500R-1p]--+
-            +-----------------------------------------------------------------+
+            +------------------------------ txcore (drawn) -------------------------------+
+ d  ------->| rhigh/MIM delay -> dd_del, dd_del_b;  window = AOI22(d, dd_b, dd_del, ...)   |
+ rc_en ---->| pass_on = and(window, rc_en, up_low_p, up_low_n)                              |
+            |  driver p: pull-up on and(d, dd_del, sense_p, pass_off) --+-- line_p --+--[1p-500R-1p]--+
+            |  sense_inv p (ratioed) <-------------------------------------+           |                |
+            |  pass_gate halves (pass_on) between line_p and line_n                    |   rx: followers with
+            |  sense_inv n (ratioed) <-------------------------------------+           |   MIM bypass, Bazes
+            |  driver n: pull-up on and(dd_b, dd_del_b, sense_n, pass_off) +-- line_n -+--[1p-500R-1p]--+ core, inverter --> rxout
+            +--------------------------------------------------------------------------------+
 ```
 
 ## Results
