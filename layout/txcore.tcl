@@ -77,6 +77,58 @@ proc device_cell {generator parameters} {
     return $cell
 }
 
+# Read the devices of a netlisted leaf by name
+proc read_netlist {leafname} {
+    global root netlist
+    array unset netlist
+    set file [open [file join $root build netlist $leafname.spice]]
+    foreach line [split [read $file] \n] {
+        set words [split [regsub -all {\s+} [string trim $line] " "] " "]
+        if {![string match -nocase x* [lindex $words 0]]} {
+            continue
+        }
+        set name [string tolower [lindex $words 0]]
+        set values {}
+        foreach word $words {
+            if {[regexp {^(\w+)=([0-9.]+)u?$} $word -> key value]} {
+                dict set values $key $value
+            }
+        }
+        switch -glob -- [lindex $words 5] {
+            sg13_lv_* {
+                dict set values type [string range [lindex $words 5] 8 end]
+                dict set values nets [lrange $words 1 3]
+            }
+            default {
+                dict set values nets [lrange $words 1 2]
+            }
+        }
+        set netlist($name) $values
+    }
+    close $file
+}
+
+# Place a MOS device with the size of the netlist, checking its nets there
+proc device {inst drain gate source} {
+    global netlist leaf
+    if {![info exists netlist($inst)]} {
+        error "$leaf(name): $inst is not in the netlist"
+    }
+    set values $netlist($inst)
+    if {[dict get $values nets] ne [list $drain $gate $source]} {
+        error "$leaf(name): $inst is [dict get $values nets] in the netlist"
+    }
+    set ng [dict get $values ng]
+    mos $inst [dict get $values type] [grid [expr {double([dict get $values w]) / $ng}]] \
+        [dict get $values l] $ng $drain $gate $source
+}
+
+# Give the size of a two-terminal netlist device
+proc size {inst} {
+    global netlist
+    return [list [dict get $netlist($inst) w] [dict get $netlist($inst) l]]
+}
+
 # Read the label places of a device cell
 proc cell_labels {cell names} {
     global leaf label_places
@@ -107,6 +159,7 @@ proc leaf_begin {name} {
     set leaf(stubs) {}
     set leaf(pins,left) 0
     set leaf(pins,right) 0
+    set leaf(low) -0.3
 }
 
 # Assign tracks, nearest the NMOS row first. Nets in one braced group share
@@ -257,6 +310,7 @@ proc resistor {inst w l top bottom} {
     via metal1 $xtie $yb 0.3
     via via1 $xtie $yb
     stub bot vss $xtie [expr {$yb + 0.15}]
+    set leaf(low) [expr {min($leaf(low), $yb - 0.6)}]
 }
 
 # Place a MIM capacitor beside the stack of its top plate, on the side
@@ -414,9 +468,8 @@ proc leaf_end {} {
         set net [lindex [split $key ,] 1]
         set pins($leaf(name),$net) $leaf($key)
     }
-    # take the extent from the tracks and from the resistor guard rings,
-    # which reach 2.9 um below the NMOS row
-    set ys {-3.0}
+    # take the extent from the tracks and from the resistor guard rings
+    set ys [list $leaf(low)]
     foreach key [array names leaf last,*] {
         lappend ys $leaf($key)
     }
@@ -433,6 +486,7 @@ proc leaf_end {} {
 
 # Sensing inverter
 proc draw_sense_inv {} {
+    read_netlist sense_inv
     leaf_begin sense_inv
     tracks bot -0.3 {sense vss}
     tracks midn 2.2 {line}
@@ -440,9 +494,9 @@ proc draw_sense_inv {} {
     tracks top [expr {[prow 1.2] + 0.3}] {sense vdd}
 
     tap ptap vss
-    mos xmn1 nmos 2.8 0.13 1 sense line vss
+    device xmn1 sense line vss
     well_begin
-    mos xmp1 pmos 0.15 2 1 sense line vdd
+    device xmp1 sense line vdd
     tap ntap vdd
     well_end 1.0 0.8
     row_end
@@ -457,11 +511,12 @@ proc draw_sense_inv {} {
 
 # Pass-gate half
 proc draw_pass_gate {} {
+    read_netlist pass_gate
     leaf_begin pass_gate
     tracks bot -0.3 {line_n line_p vss}
     tracks midn 2.3 {pass_on}
 
-    mos xmn1 nmos 3 0.13 2 line_p pass_on line_n
+    device xmn1 line_p pass_on line_n
     tap ptap vss
     row_end
 
@@ -472,100 +527,107 @@ proc draw_pass_gate {} {
     leaf_end
 }
 
-# Line driver, line side on the left
+# Line driver, inputs and line on the left
 proc draw_driver {} {
     global leaf
+    read_netlist driver
     leaf_begin driver
     tracks bot -0.3 {
-        up_s1 up_s2 up_s3 hold_t1 hold_t2 up_b up_gate release sample sample_b
-        pass_on_local down_gate hold_s ref hold_d hold_gate line vdd_drv vss
+        up_low - up_gate {up_s1 up_s3 hold_t1} {up_s2 sample} hold_s release
+        up_b - down_gate {hold_d sample_b} hold_gate vss ref line vdd_drv
     }
     tracks midn 2.1 {
-        up_gate up_b release down_gate pass_on_local sample sample_b ref vss
-        line sense - a - b - pass_off
+        {pass_on sample_b} {up_b line} {pass_off release} - sense - b - a -
+        {up_gate ref} {down_gate sample vss}
     }
     tracks midp [expr {$leaf(last,midn) + 0.63}] {
-        sense - a - b - pass_off up_gate up_b release down_gate pass_on_local
-        sample sample_b hold_d hold_gate
+        a - b - sense - {pass_off hold_d} {pass_on sample_b} {up_b hold_gate}
+        up_gate down_gate release sample
     }
-    tracks top [expr {[prow 2.0] + 0.3}] {
-        {release_s1 hold_src} release_s2 d_s1 d_s2 up_gate up_b release
-        sample sample_b down_gate pass_on_local hold_d hold_gate line vdd_drv
-        vdd
+    tracks top [expr {[prow 2.5] + 0.3}] {
+        {up_low release_s1} vdd {up_gate hold_src} {d_s1 release_s2}
+        {up_b line} {d_s2 sample_b} {down_gate sample} sense
+        hold_gate release hold_d vdd_drv
     }
 
-    # pull-down, pull-up and their gate logic, inputs kept together
+    # gate logic, inputs kept together at the pins
     tap ptap vss
-    mos xmnpd nmos 1.5 0.13 2 line down_gate vss
-    mos xmnpu nmos 2.5 0.2 2 vdd_drv up_gate line
-    mos xmnu nmos 0.6 0.13 1 up_gate up_b vss
-    mos xmrn1 nmos 0.3 0.13 1 release up_gate vss
-    mos xmrn2 nmos 0.15 0.13 1 release down_gate vss
-    mos xmrn3 nmos 0.15 0.13 1 release sense vss
-    mos xmsn nmos 0.3 0.13 1 sample release vss
-    mos xmcn nmos 0.15 0.13 1 sample_b sample vss
-    mos xmna1 nmos 1 0.13 1 up_b pass_off up_s1
-    mos xmna2 nmos 0.6 0.13 1 up_s1 sense up_s2
-    mos xmna3 nmos 1 0.13 1 up_s2 b up_s3
-    mos xmna4 nmos 1 0.13 1 up_s3 a vss
-    mos xmnp nmos 0.3 0.13 1 pass_on_local pass_off vss
-    mos xmnd1 nmos 0.3 0.13 1 down_gate pass_on_local vss
-    mos xmnd2 nmos 0.3 0.13 1 down_gate b vss
-    mos xmnd3 nmos 0.3 0.13 1 down_gate a vss
-    mos xmht3 nmos 0.15 1 1 vss pass_off hold_t2
-    mos xmht2 nmos 0.15 1 1 hold_t2 b hold_t1
-    mos xmht1 nmos 0.15 1 1 hold_t1 a hold_s
+    device xmnl up_low up_gate vss
+    device xmnu up_gate up_b vss
+    device xmnd1 down_gate pass_on vss
+    device xmna1 up_b pass_off up_s1
+    device xmna2 up_s1 sense up_s2
+    device xmna3 up_s2 b up_s3
+    device xmna4 up_s3 a vss
+    device xmnd3 down_gate a vss
+    device xmnd2 down_gate b vss
+    device xmht2 hold_t1 b vss
+    device xmht1 hold_s a hold_t1
+
+    # pull-down and pull-up
+    device xmrn2 release down_gate vss
+    device xmnpd line down_gate vss
+    device xmnpu vdd_drv up_gate line
+    tap ptap vss
+
+    # release, sample and hold
+    device xmrn1 release up_gate vss
+    device xmrn3 release sense vss
+    device xmsn sample release vss
+    device xmcn sample_b sample vss
+    device xms line sample ref
+    device xmsd ref sample_b ref
+    device xmsl ref vss vss
+    device xmha hold_d line hold_s
+    device xmhb hold_gate ref hold_s
     tap ptap vss
 
     well_begin
-    mos xmpu pmos 2.5 0.13 1 up_gate up_b vdd
-    mos xmrp3 pmos 0.15 1.6 1 release up_gate release_s2
-    mos xmrp2 pmos 0.3 0.13 1 release_s2 sense release_s1
-    mos xmrp1 pmos 0.3 0.13 1 release_s1 down_gate vdd
-    mos xmsp pmos 0.6 0.13 1 sample release vdd
-    mos xmcp pmos 0.3 0.13 1 sample_b sample vdd
-    mos xmpa1 pmos 0.3 0.13 1 up_b pass_off vdd
-    mos xmpa2 pmos 1 0.13 1 up_b sense vdd
-    mos xmpa3 pmos 0.3 0.13 1 up_b b vdd
-    mos xmpa4 pmos 0.3 0.13 1 up_b a vdd
-    mos xmpp pmos 0.6 0.13 1 pass_on_local pass_off vdd
-    mos xmpd1 pmos 1.5 0.13 1 d_s1 pass_on_local vdd
-    mos xmpd2 pmos 1.5 0.13 1 d_s2 b d_s1
-    mos xmpd3 pmos 1.5 0.13 1 down_gate a d_s2
     tap ntap vdd
+    device xmpl up_low up_gate vdd
+    device xmpu up_gate up_b vdd
+    device xmpd1 d_s1 pass_on vdd
+    device xmpa1 up_b pass_off vdd
+    device xmpa2 up_b sense vdd
+    device xmpa3 up_b b vdd
+    device xmpa4 up_b a vdd
+    device xmpd2 d_s2 b d_s1
+    device xmpd3 down_gate a d_s2
+    device xmps sense b vdd
     well_end 1.5 1.6
 
-    # the hold well is on vdd_drv, apart from the vdd well
+    # the hold well is on vdd_drv, apart from the vdd wells
     space p 1.5
     well_begin
-    mos xmhu3 pmos 0.15 0.13 1 hold_gate pass_off vdd_drv
-    mos xmhu2 pmos 0.15 0.13 1 hold_gate b vdd_drv
-    mos xmhu1 pmos 0.15 0.13 1 hold_gate a vdd_drv
-    mos xmhp pmos 0.15 0.13 1 hold_d sample_b hold_gate
-    mos xmhm pmos 0.155 1 1 hold_gate hold_d vdd_drv
-    mos xmhl pmos 0.15 1 1 hold_d hold_d vdd_drv
-    mos xmhs pmos 0.15 0.13 1 hold_src sample vdd_drv
-    mos xmh pmos 0.22 1 1 line hold_gate hold_src
+    device xmhu2 hold_gate b vdd_drv
+    device xmhu1 hold_gate a vdd_drv
+    device xmhp hold_d sample_b hold_gate
+    device xmhm hold_gate hold_d vdd_drv
+    device xmhl hold_d hold_d vdd_drv
+    device xmhs hold_src sample vdd_drv
+    device xmh line hold_gate hold_src
     tap ntap vdd_drv
     well_end 1.5 1.6
 
-    # sampled hold path
-    mos xmha nmos 1 1 1 hold_d line hold_s
-    mos xmhb nmos 1 1 1 hold_gate ref hold_s
-    mos xms nmos 1 0.13 1 line sample ref
-    mos xmsd nmos 0.5 0.13 1 ref sample_b ref
-    mos xmsl nmos 0.15 0.3 1 ref vss vss
-    tap ptap vss
+    space p 1.5
+    well_begin
+    device xmrp1 release_s1 down_gate vdd
+    device xmrp2 release_s2 sense release_s1
+    device xmrp3 release up_gate release_s2
+    device xmsp sample release vdd
+    device xmcp sample_b sample vdd
+    tap ntap vdd
+    well_end 1.5 1.6
     row_end
 
     # join the channels of each net
     jumper up_gate xmnu d
     jumper up_b xmna1 d
+    jumper down_gate xmnd3 d
     jumper release xmrn1 d
     jumper sample xmsn d
     jumper sample_b xmcn d
-    jumper pass_on_local xmnp d
-    jumper down_gate xmnd2 d
+    jumper sense xmps d
     jumper line xms d
     jumper ref xmsd d
     jumper vss xmsl s
@@ -574,16 +636,15 @@ proc draw_driver {} {
     jumper vdd_drv xmnpu d
 
     # hold reference
-    mim xc5 6 bot ref $leaf(term,xmsd,d) left bot [expr {$leaf(term,xmsd,d) - 4.3}]
+    mim xc5 [lindex [size xc5] 0] bot ref $leaf(term,xmsd,d) right bot $leaf(term,xmsl,s)
 
-    pin line left bot
-    pin sense left {midn midp}
-    pin_skip left
-    pin a left {midn midp}
-    pin_skip left
-    pin b left {midn midp}
-    pin_skip left
+    pin up_low left {bot top}
+    pin pass_on left {midn midp}
     pin pass_off left {midn midp}
+    pin a left {midn midp}
+    pin b left {midn midp}
+    pin sense left {midn midp}
+    pin line left bot
     pin vdd_drv left top
     pin vdd left top
     pin vss left bot
@@ -593,75 +654,69 @@ proc draw_driver {} {
 # Pulse generator, each inverter's NMOS under its PMOS
 proc draw_pulse_gen {} {
     global leaf
+    read_netlist pulse_gen
     leaf_begin pulse_gen
     tracks bot -0.3 {
-        {window_s1 window_s2 e_s1} delay_1a delay_2a delay_3 dd_b - dd - dd_del
-        - dd_del_b - window pass_on_b - pass_on - pass_off - vss
+        {window_s1 window_s2 e_s1 e_s3} e_s2 vss {d window} - dd_b - dd_del_b -
+        {dd_del pass_on_b} - pass_on - pass_off
     }
-    tracks midn 3.0 {
-        d dd_b - dd delay_1 vss delay_2 delay_3 - dd_del - dd_del_b - window
-        rc_en pass_on_b - pass_on
+    tracks midn 2.1 {
+        {delay_1 window} {vss pass_on_b} pass_on - dd_b - dd_del_b - dd_del - d
+        rc_en up_low_n - up_low_p
     }
     tracks midp [expr {$leaf(last,midn) + 0.63}] {
-        d dd_b - dd - delay_1 delay_2 delay_3 - dd_del - dd_del_b - window rc_en
-        pass_on_b - pass_on
+        up_low_p - up_low_n rc_en d - dd_del - dd_del_b - dd_b - pass_on
+        pass_on_b {delay_1 window}
     }
     tracks top [expr {[prow 1.4] + 0.3}] {
-        window_s3 delay_1a delay_2a delay_3 dd_b - dd - dd_del - dd_del_b -
-        window pass_on_b - pass_on - pass_off vdd
+        window_s3 vdd {dd_b pass_on_b} - {dd_del_b pass_on} - dd_del window
+        - pass_off
     }
 
-    # input buffer and delay chain
+    # input buffer and share window delay
     tap ptap vss
     well_begin
     tap ntap vdd
     align
-    mos xmnb1 nmos 0.6 0.13 1 dd_b d vss
-    mos xmpb1 pmos 1.2 0.13 1 dd_b d vdd
+    lassign [size xr1] width length
+    resistor xr1 $width $length delay_1 d
     align
-    mos xmnb2 nmos 0.6 0.13 1 dd dd_b vss
-    mos xmpb2 pmos 1.2 0.13 1 dd dd_b vdd
+    device xmnb1 dd_b d vss
+    device xmpb1 dd_b d vdd
     align
-    mos xmnd1 nmos 0.6 0.13 1 delay_1a dd vss
-    mos xmpd1 pmos 1.2 0.13 1 delay_1a dd vdd
+    device xmnd2 dd_del_b delay_1 vss
+    device xmpd2 dd_del_b delay_1 vdd
     align
-    resistor xr1 0.5 3.5 delay_1 delay_1a
+    device xmnd3 dd_del dd_del_b vss
+    device xmpd3 dd_del dd_del_b vdd
     align
-    mos xmnd2 nmos 0.6 0.13 1 delay_2a delay_1 vss
-    mos xmpd2 pmos 1.2 0.13 1 delay_2a delay_1 vdd
-    align
-    resistor xr2 0.5 3.5 delay_2 delay_2a
-    align
-    mos xmnd3 nmos 0.3 0.13 1 delay_3 delay_2 vss
-    mos xmpd3 pmos 0.6 0.13 1 delay_3 delay_2 vdd
-    align
-    mos xmnd4 nmos 0.6 0.13 1 dd_del delay_3 vss
-    mos xmpd4 pmos 1.2 0.13 1 dd_del delay_3 vdd
-    align
-    mos xmnd5 nmos 0.6 0.13 1 dd_del_b dd_del vss
-    mos xmpd5 pmos 1.2 0.13 1 dd_del_b dd_del vdd
-    tap ptap vss
 
-    # window and pass-gate drive
-    mos xmnw1 nmos 0.6 0.13 1 window dd window_s1
-    mos xmnw2 nmos 0.6 0.13 1 window_s1 dd_del vss
-    mos xmnw3 nmos 0.6 0.13 1 window dd_b window_s2
-    mos xmnw4 nmos 0.6 0.13 1 window_s2 dd_del_b vss
-    mos xmpw1 pmos 1.2 0.13 1 window_s3 dd vdd
-    mos xmpw2 pmos 1.2 0.13 1 window_s3 dd_del vdd
-    mos xmpw3 pmos 1.2 0.13 1 window dd_b window_s3
-    mos xmpw4 pmos 1.2 0.13 1 window dd_del_b window_s3
+    # window gate
+    device xmnw1 window d window_s1
+    device xmnw2 window_s1 dd_del vss
+    device xmnw3 window dd_b window_s2
+    device xmnw4 window_s2 dd_del_b vss
+    device xmpw1 window_s3 d vdd
+    device xmpw2 window_s3 dd_del vdd
+    device xmpw3 window dd_b window_s3
+    device xmpw4 window dd_del_b window_s3
     align
-    mos xmne1 nmos 1 0.13 1 pass_on_b window e_s1
-    mos xmne2 nmos 1 0.13 1 e_s1 rc_en vss
-    mos xmpe1 pmos 1 0.13 1 pass_on_b window vdd
-    mos xmpe2 pmos 1 0.13 1 pass_on_b rc_en vdd
+
+    # pass-gate drive
+    device xmne1 pass_on_b window e_s1
+    device xmne3 e_s1 up_low_p e_s2
+    device xmne4 e_s2 up_low_n e_s3
+    device xmne2 e_s3 rc_en vss
+    device xmpe1 pass_on_b window vdd
+    device xmpe3 pass_on_b up_low_p vdd
+    device xmpe4 pass_on_b up_low_n vdd
+    device xmpe2 pass_on_b rc_en vdd
     align
-    mos xmng nmos 2 0.13 1 pass_on pass_on_b vss
-    mos xmpg pmos 2.4 0.13 1 pass_on pass_on_b vdd
+    device xmng pass_on pass_on_b vss
+    device xmpg pass_on pass_on_b vdd
     align
-    mos xmnf nmos 0.4 0.13 1 pass_off pass_on vss
-    mos xmpf pmos 0.8 0.13 1 pass_off pass_on vdd
+    device xmnf pass_off pass_on vss
+    device xmpf pass_off pass_on vdd
     tap ptap vss
     tap ntap vdd
     well_end 1.6 1.6
@@ -669,40 +724,30 @@ proc draw_pulse_gen {} {
 
     # join the channels of each net
     jumper dd_b xmnb1 d
-    jumper dd xmnb2 d
-    jumper delay_1a xmnd1 d
-    jumper delay_2a xmnd2 d
-    jumper delay_3 xmnd3 d
-    jumper dd_del xmnd4 d
-    jumper dd_del_b xmnd5 d
+    jumper dd_del_b xmnd2 d
+    jumper dd_del xmnd3 d
     jumper window xmnw1 d
     jumper pass_on_b xmne1 d
     jumper pass_on xmng d
     jumper pass_off xmnf d
     jumper delay_1 xr1 r1
-    jumper delay_2 xr2 r1
-    jumper vss xmnd1 s
-    jumper vss xmnd3 s
+    jumper vss xmnb1 s
 
-    # delay chain loads
-    mim xc1 2 midn delay_1 $leaf(term,xr1,r1) left midn $leaf(term,xmnd1,s)
-    mim xc2 2 midn delay_2 $leaf(term,xr2,r1) right midn $leaf(term,xmnd3,s)
+    # share window capacitor
+    mim xc1 [lindex [size xc1] 0] midn delay_1 $leaf(term,xr1,r1) right midn $leaf(term,xmnb1,s)
 
-    pin d left {midp midn}
-    pin rc_en left {midp midn}
-    pin dd left bot
-    pin_skip left
-    pin dd_del left bot
-    pin_skip left
+    pin d left {midn midp bot}
+    pin dd_del left {midn midp}
+    pin up_low_p left {midn midp}
+    pin pass_on left {midn midp}
     pin pass_off left bot
+    pin rc_en left {midn midp}
     pin vdd left top
     pin vss left bot
-    pin pass_on right bot
-    pin_skip right
-    pin dd_b right bot
-    pin_skip right
-    pin dd_del_b right bot
-    pin_skip right
+    pin dd_b right {midn midp}
+    pin dd_del_b right {midn midp}
+    pin up_low_n right {midn midp}
+    pin pass_on right {midn midp}
     pin pass_off right bot
     leaf_end
 }
@@ -749,6 +794,17 @@ proc drop {inst net y} {
     return $x
 }
 
+# Join two leaf pins, with a Metal4 riser on the first pin column and a
+# Metal5 run at the height of the second pin
+proc link {from_inst from_net to_inst to_net} {
+    lassign [pin_at $from_inst $from_net] xf yf
+    lassign [pin_at $to_inst $to_net] xt yt
+    vwire metal4 $xf [expr {min($yf, $yt) - 0.15}] [expr {max($yf, $yt) + 0.15}]
+    via via4 $xf $yt
+    via via4 $xt $yt
+    hwire metal5 $yt [expr {min($xf, $xt) - 0.15}] [expr {max($xf, $xt) + 0.15}]
+}
+
 # Transmitter core
 proc draw_txcore {} {
     global pins pitch
@@ -777,25 +833,22 @@ proc draw_txcore {} {
     place pass_gate xpass_b $pass_x $pass_y
     place pass_gate xpass_a [expr {-$pass_x}] $pass_y 1
 
-    # driver inputs straight across from the pulse generator
+    # driver inputs and sense outputs across on Metal5, over the sensing
+    # inverters
     foreach {from to} {
-        dd xdrv_p.a dd_del xdrv_p.b pass_off xdrv_p.pass_off
-        dd_b xdrv_n.a dd_del_b xdrv_n.b pass_off:right xdrv_n.pass_off
+        xpulse.d xdrv_p.a xpulse.dd_del xdrv_p.b xpulse.up_low_p xdrv_p.up_low
+        xpulse.pass_on xdrv_p.pass_on xpulse.pass_off xdrv_p.pass_off
+        xsense_p.sense xdrv_p.sense
+        xpulse.dd_b xdrv_n.a xpulse.dd_del_b xdrv_n.b xpulse.up_low_n xdrv_n.up_low
+        xpulse.pass_on:right xdrv_n.pass_on xpulse.pass_off:right xdrv_n.pass_off
+        xsense_n.sense xdrv_n.sense
     } {
-        lassign [split $to .] inst net
-        lassign [pin_at $inst $net] x y
-        run $y [drop xpulse $from $y] $x
-    }
-
-    # sense outputs over to the driver gate tracks
-    foreach side {n p} {
-        lassign [pin_at xdrv_$side sense] x y
-        run $y [drop xsense_$side sense $y] $x
+        link {*}[split $from .] {*}[split $to .]
     }
 
     # pass_on down the centre line onto the shared gate strap
     lassign [pin_at xpass_b pass_on] xstrap ystrap
-    run $on_y [drop xpulse pass_on $on_y] $xstrap
+    run $on_y [drop xpulse pass_on:right $on_y] $xstrap
     riser $xstrap $ystrap $on_y
 
     # lines: each near end joins its driver, sensing inverter and both
