@@ -639,10 +639,15 @@ proc draw_driver {} {
     mim xc5 [lindex [size xc5] 0] bot ref $leaf(term,xmsd,d) right bot $leaf(term,xmsl,s)
 
     pin up_low left {bot top}
+    pin_skip left
     pin pass_on left {midn midp}
+    pin_skip left
     pin pass_off left {midn midp}
+    pin_skip left
     pin a left {midn midp}
+    pin_skip left
     pin b left {midn midp}
+    pin_skip left
     pin sense left {midn midp}
     pin line left bot
     pin vdd_drv left top
@@ -737,17 +742,25 @@ proc draw_pulse_gen {} {
     mim xc1 [lindex [size xc1] 0] midn delay_1 $leaf(term,xr1,r1) right midn $leaf(term,xmnb1,s)
 
     pin d left {midn midp bot}
+    pin_skip left
     pin dd_del left {midn midp}
+    pin_skip left
     pin up_low_p left {midn midp}
+    pin_skip left
     pin pass_on left {midn midp}
+    pin_skip left
     pin pass_off left bot
     pin rc_en left {midn midp}
     pin vdd left top
     pin vss left bot
     pin dd_b right {midn midp}
+    pin_skip right
     pin dd_del_b right {midn midp}
+    pin_skip right
     pin up_low_n right {midn midp}
+    pin_skip right
     pin pass_on right {midn midp}
+    pin_skip right
     pin pass_off right bot
     leaf_end
 }
