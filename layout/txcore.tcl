@@ -309,7 +309,7 @@ proc resistor {inst w l top bottom} {
     set xtie [expr {$ox - 0.6}]
     via metal1 $xtie $yb 0.3
     via via1 $xtie $yb
-    stub bot vss $xtie [expr {$yb + 0.15}]
+    stub bot vss $xtie [expr {$yb - 0.15}]
     set leaf(low) [expr {min($leaf(low), $yb - 0.6)}]
 }
 
@@ -533,7 +533,7 @@ proc draw_driver {} {
     read_netlist driver
     leaf_begin driver
     tracks bot -0.3 {
-        up_low - up_gate {up_s1 up_s3 hold_t1} {up_s2 sample} hold_s release
+        up_low - up_gate {up_s1 up_s3 hold_t1} {up_s2 sample hold_t2} hold_s release
         up_b - down_gate {hold_d sample_b} hold_gate vss ref line vdd_drv
     }
     tracks midn 2.1 {
@@ -541,7 +541,7 @@ proc draw_driver {} {
         {up_gate ref} {down_gate sample vss}
     }
     tracks midp [expr {$leaf(last,midn) + 0.63}] {
-        a - b - sense - {pass_off hold_d} {pass_on sample_b} {up_b hold_gate}
+        a - b - sense - pass_off hold_d {pass_on sample_b} {up_b hold_gate}
         up_gate down_gate release sample
     }
     tracks top [expr {[prow 2.5] + 0.3}] {
@@ -561,8 +561,9 @@ proc draw_driver {} {
     device xmna4 up_s3 a vss
     device xmnd3 down_gate a vss
     device xmnd2 down_gate b vss
-    device xmht2 hold_t1 b vss
     device xmht1 hold_s a hold_t1
+    device xmht2 hold_t1 b hold_t2
+    device xmht3 hold_t2 pass_off vss
 
     # pull-down and pull-up
     device xmrn2 release down_gate vss
@@ -601,6 +602,7 @@ proc draw_driver {} {
     well_begin
     device xmhu2 hold_gate b vdd_drv
     device xmhu1 hold_gate a vdd_drv
+    device xmhu3 hold_gate pass_off vdd_drv
     device xmhp hold_d sample_b hold_gate
     device xmhm hold_gate hold_d vdd_drv
     device xmhl hold_d hold_d vdd_drv
@@ -911,13 +913,12 @@ proc draw_txcore {} {
     set left [run $drv_y {*}$xs]
     tag metal3 [expr {$left + 0.025}] $drv_y vdd_drv 5
 
-    # inputs leave on Metal4 at the top edge
-    set top [expr {$drv_y + 1.0}]
+    # inputs labelled on their pin columns, which stay short
     set index 1
     foreach net {d rc_en} {
         lassign [pin_at xpulse $net] x y
-        vwire metal4 $x [expr {$y - 0.15}] $top
-        tag metal4 $x [expr {$top - 0.1}] $net $index
+        vwire metal4 $x [expr {$y - 0.4}] [expr {$y + 0.4}]
+        tag metal4 $x $y $net $index
         incr index
     }
 }
