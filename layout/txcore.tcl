@@ -537,12 +537,12 @@ proc draw_driver {} {
         up_b - down_gate {hold_d sample_b} hold_gate vss ref line vdd_drv
     }
     tracks midn 2.1 {
-        {pass_on sample_b} {up_b line} {pass_off release} - sense - b - a -
-        {up_gate ref} {down_gate sample vss}
+        {pass_on sample_b} - {pass_off release} - - sense - - b - - a - -
+        {up_gate ref} - {up_b line} - {down_gate sample vss}
     }
     tracks midp [expr {$leaf(last,midn) + 0.63}] {
-        a - b - sense - pass_off hold_d {pass_on sample_b} {up_b hold_gate}
-        up_gate down_gate release sample
+        a - - b - - sense - pass_off - hold_d {pass_on sample_b} -
+        {up_b hold_gate} - up_gate - down_gate release sample
     }
     tracks top [expr {[prow 2.5] + 0.3}] {
         {up_low release_s1} vdd {up_gate hold_src} {d_s1 release_s2}
@@ -623,9 +623,9 @@ proc draw_driver {} {
     row_end
 
     # join the channels of each net
-    jumper up_gate xmnu d
-    jumper up_b xmna1 d
-    jumper down_gate xmnd3 d
+    jumper up_gate xmnl g
+    jumper up_b xmnu g
+    jumper down_gate xmnd2 d
     jumper release xmrn1 d
     jumper sample xmsn d
     jumper sample_b xmcn d
@@ -636,21 +636,25 @@ proc draw_driver {} {
     jumper hold_d xmha d
     jumper hold_gate xmhb d
     jumper vdd_drv xmnpu d
+    jumper pass_on xmnd1 g
+    jumper pass_off xmna1 g
+    jumper b xmna3 g
+    jumper a xmna4 g
 
     # hold reference
     mim xc5 [lindex [size xc5] 0] bot ref $leaf(term,xmsd,d) right bot $leaf(term,xmsl,s)
 
     pin up_low left {bot top}
     pin_skip left
-    pin pass_on left {midn midp}
+    pin pass_on left midn
     pin_skip left
-    pin pass_off left {midn midp}
+    pin pass_off left midn
     pin_skip left
-    pin a left {midn midp}
+    pin a left midn
     pin_skip left
-    pin b left {midn midp}
+    pin b left midn
     pin_skip left
-    pin sense left {midn midp}
+    pin sense left midn
     pin line left bot
     pin vdd_drv left top
     pin vdd left top
@@ -664,12 +668,12 @@ proc draw_pulse_gen {} {
     read_netlist pulse_gen
     leaf_begin pulse_gen
     tracks bot -0.3 {
-        {window_s1 window_s2 e_s1 e_s3} e_s2 vss {d window} - dd_b - dd_del_b -
-        {dd_del pass_on_b} - pass_on - pass_off
+        {window_s1 window_s2 e_s1 e_s3} e_s2 vss d - dd_b - dd_del_b -
+        {dd_del pass_on_b} - {window pass_on} - pass_off
     }
     tracks midn 2.1 {
-        {delay_1 window} {vss pass_on_b} pass_on - dd_b - dd_del_b - dd_del - d
-        rc_en up_low_n - up_low_p
+        {delay_1 window} {vss pass_on_b} - pass_on - dd_b - - dd_del_b - dd_del
+        - - d - rc_en up_low_n - up_low_p
     }
     tracks midp [expr {$leaf(last,midn) + 0.63}] {
         up_low_p - up_low_n rc_en d - dd_del - dd_del_b - dd_b - pass_on
@@ -733,35 +737,39 @@ proc draw_pulse_gen {} {
     jumper dd_b xmnb1 d
     jumper dd_del_b xmnd2 d
     jumper dd_del xmnd3 d
-    jumper window xmnw1 d
+    jumper window xmnw3 d
     jumper pass_on_b xmne1 d
     jumper pass_on xmng d
     jumper pass_off xmnf d
     jumper delay_1 xr1 r1
     jumper vss xmnb1 s
+    jumper d xmnw1 g
+    jumper up_low_p xmne3 g
+    jumper up_low_n xmne4 g
+    jumper rc_en xmne2 g
 
     # share window capacitor
     mim xc1 [lindex [size xc1] 0] midn delay_1 $leaf(term,xr1,r1) right midn $leaf(term,xmnb1,s)
 
-    pin d left {midn midp bot}
+    pin d left midn
     pin_skip left
-    pin dd_del left {midn midp}
+    pin dd_del left midn
     pin_skip left
-    pin up_low_p left {midn midp}
+    pin up_low_p left midn
     pin_skip left
-    pin pass_on left {midn midp}
+    pin pass_on left midn
     pin_skip left
     pin pass_off left bot
-    pin rc_en left {midn midp}
+    pin rc_en left midn
     pin vdd left top
     pin vss left bot
-    pin dd_b right {midn midp}
+    pin dd_b right midn
     pin_skip right
-    pin dd_del_b right {midn midp}
+    pin dd_del_b right midn
     pin_skip right
-    pin up_low_n right {midn midp}
+    pin up_low_n right midn
     pin_skip right
-    pin pass_on right {midn midp}
+    pin pass_on right midn
     pin_skip right
     pin pass_off right bot
     leaf_end
