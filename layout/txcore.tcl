@@ -533,21 +533,21 @@ proc draw_driver {} {
     read_netlist driver
     leaf_begin driver
     tracks bot -0.3 {
-        up_low - up_gate {up_s1 up_s3 hold_t1} {up_s2 sample hold_t2} hold_s release
-        up_b - down_gate {hold_d sample_b} hold_gate vss ref line vdd_drv
+        up_gate - down_gate - up_low {up_s1 up_s3 hold_t1} {up_s2 sample hold_t2}
+        up_b release hold_s {hold_d sample_b} hold_gate vss ref line vdd_drv
     }
     tracks midn 2.1 {
-        {pass_on sample_b} - {pass_off release} - - sense - - b - - a - -
-        {up_gate ref} - {up_b line} - {down_gate sample vss}
+        a - b - sense - {pass_off release} - {pass_on sample_b} - {up_gate ref} -
+        {down_gate sample vss} {up_b line}
     }
     tracks midp [expr {$leaf(last,midn) + 0.63}] {
-        a - - b - - sense - pass_off - hold_d {pass_on sample_b} -
-        {up_b hold_gate} - up_gate - down_gate release sample
+        {up_b hold_gate} release sample hold_d - down_gate - up_gate -
+        {pass_on sample_b} - pass_off - sense - b - a
     }
     tracks top [expr {[prow 2.5] + 0.3}] {
-        {up_low release_s1} vdd {up_gate hold_src} {d_s1 release_s2}
-        {up_b line} {d_s2 sample_b} {down_gate sample} sense
-        hold_gate release hold_d vdd_drv
+        {up_gate hold_src} - {down_gate sample} - {up_b line} {up_low release_s1}
+        {d_s1 release_s2} {d_s2 sample_b} sense hold_gate release hold_d vdd
+        vdd_drv
     }
 
     # gate logic, inputs kept together at the pins
@@ -638,7 +638,7 @@ proc draw_driver {} {
     jumper vdd_drv xmnpu d
     jumper pass_on xmnd1 g
     jumper pass_off xmna1 g
-    jumper b xmna3 g
+    jumper b xmht2 g
     jumper a xmna4 g
 
     # hold reference
@@ -668,20 +668,20 @@ proc draw_pulse_gen {} {
     read_netlist pulse_gen
     leaf_begin pulse_gen
     tracks bot -0.3 {
-        {window_s1 window_s2 e_s1 e_s3} e_s2 vss d - dd_b - dd_del_b -
-        {dd_del pass_on_b} - {window pass_on} - pass_off
+        dd_b - dd_del_b - {dd_del pass_on_b} - {window pass_on} - pass_off vss
+        {window_s1 window_s2 e_s1 e_s3} e_s2 d
     }
     tracks midn 2.1 {
-        {delay_1 window} {vss pass_on_b} - pass_on - dd_b - - dd_del_b - dd_del
-        - - d - rc_en up_low_n - up_low_p
+        d - dd_b - dd_del_b - dd_del - pass_on - {delay_1 window} {vss pass_on_b}
+        up_low_p - up_low_n rc_en
     }
     tracks midp [expr {$leaf(last,midn) + 0.63}] {
-        up_low_p - up_low_n rc_en d - dd_del - dd_del_b - dd_b - pass_on
-        pass_on_b {delay_1 window}
+        rc_en up_low_n - up_low_p {delay_1 window} - pass_on_b - pass_on -
+        dd_del - dd_del_b - dd_b - d
     }
     tracks top [expr {[prow 1.4] + 0.3}] {
-        window_s3 vdd {dd_b pass_on_b} - {dd_del_b pass_on} - dd_del window
-        - pass_off
+        {dd_b pass_on_b} - {dd_del_b pass_on} - dd_del - window - pass_off vdd
+        window_s3
     }
 
     # input buffer and share window delay
