@@ -537,12 +537,12 @@ proc draw_driver {} {
         up_b release hold_s {hold_d sample_b} hold_gate vss ref line vdd_drv
     }
     tracks midn 2.1 {
-        a - b - sense - {pass_off release} - {pass_on sample_b} - {up_gate ref} -
-        {down_gate sample vss} {up_b line}
+        a - - b - - sense - {pass_off release} - - {pass_on sample_b} -
+        {up_gate ref} - {down_gate sample vss} {up_b line}
     }
     tracks midp [expr {$leaf(last,midn) + 0.63}] {
         {up_b hold_gate} release sample hold_d - down_gate - up_gate -
-        {pass_on sample_b} - pass_off - sense - b - a
+        {pass_on sample_b} - - pass_off - sense - - b - - a
     }
     tracks top [expr {[prow 2.5] + 0.3}] {
         {up_gate hold_src} - {down_gate sample} - {up_b line} {up_low release_s1}
@@ -668,7 +668,7 @@ proc draw_pulse_gen {} {
     read_netlist pulse_gen
     leaf_begin pulse_gen
     tracks bot -0.3 {
-        dd_b - dd_del_b - {dd_del pass_on_b} - {window pass_on} - pass_off vss
+        dd_b - dd_del_b - {dd_del pass_on_b} - {window pass_on} - pass_off - vss
         {window_s1 window_s2 e_s1 e_s3} e_s2 d
     }
     tracks midn 2.1 {
