@@ -533,7 +533,7 @@ proc draw_driver {} {
     read_netlist driver
     leaf_begin driver
     tracks bot -0.3 {
-        up_gate - down_gate - up_low {up_s1 up_s3 hold_t1} {up_s2 sample hold_t2}
+        up_gate - down_gate - up_low {up_s1 hold_t1} {up_s2 sample} up_s3 hold_t2
         up_b release hold_s {hold_d sample_b} hold_gate vss ref line vdd_drv
     }
     tracks midn 2.1 {
@@ -556,14 +556,14 @@ proc draw_driver {} {
     device xmnu up_gate up_b vss
     device xmnd1 down_gate pass_on vss
     device xmna1 up_b pass_off up_s1
+    device xmht3 hold_t2 pass_off vss
     device xmna2 up_s1 sense up_s2
     device xmna3 up_s2 b up_s3
+    device xmnd2 down_gate b vss
+    device xmht2 hold_t1 b hold_t2
     device xmna4 up_s3 a vss
     device xmnd3 down_gate a vss
-    device xmnd2 down_gate b vss
     device xmht1 hold_s a hold_t1
-    device xmht2 hold_t1 b hold_t2
-    device xmht3 hold_t2 pass_off vss
 
     # pull-down and pull-up
     device xmrn2 release down_gate vss
@@ -591,17 +591,17 @@ proc draw_driver {} {
     device xmpa1 up_b pass_off vdd
     device xmpa2 up_b sense vdd
     device xmpa3 up_b b vdd
-    device xmpa4 up_b a vdd
     device xmpd2 d_s2 b d_s1
-    device xmpd3 down_gate a d_s2
     device xmps sense b vdd
+    device xmpa4 up_b a vdd
+    device xmpd3 down_gate a d_s2
     well_end 1.5 1.6
 
     # the hold well is on vdd_drv, apart from the vdd wells
     space p 1.5
     well_begin
-    device xmhu2 hold_gate b vdd_drv
     device xmhu1 hold_gate a vdd_drv
+    device xmhu2 hold_gate b vdd_drv
     device xmhu3 hold_gate pass_off vdd_drv
     device xmhp hold_d sample_b hold_gate
     device xmhm hold_gate hold_d vdd_drv
