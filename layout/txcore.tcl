@@ -740,7 +740,6 @@ proc draw_pulse_gen {} {
     jumper window xmnw3 d
     jumper pass_on_b xmne1 d
     jumper pass_on xmng d
-    jumper pass_off xmnf d
     jumper delay_1 xr1 r1
     jumper vss xmnb1 s
     jumper d xmnw1 g
@@ -771,7 +770,7 @@ proc draw_pulse_gen {} {
     pin_skip right
     pin pass_on right midn
     pin_skip right
-    pin pass_off right bot
+    pin pass_off right {bot top}
     leaf_end
 }
 
