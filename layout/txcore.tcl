@@ -672,12 +672,12 @@ proc draw_pulse_gen {} {
         {window_s1 window_s2 e_s1 e_s3} e_s2 d
     }
     tracks midn 2.1 {
-        d - dd_b - dd_del_b - dd_del - pass_on - {delay_1 window} {vss pass_on_b}
-        up_low_p - up_low_n rc_en
+        {d up_low_n} - dd_b - dd_del_b - dd_del - pass_on - {delay_1 window}
+        {vss pass_on_b} up_low_p - rc_en
     }
     tracks midp [expr {$leaf(last,midn) + 0.63}] {
-        rc_en up_low_n - up_low_p {delay_1 window} - pass_on_b - pass_on -
-        dd_del - dd_del_b - dd_b - d
+        {dd_b up_low_p} - {dd_del_b up_low_n} - {delay_1 window rc_en} -
+        {dd_del pass_on} - {d pass_on_b}
     }
     tracks top [expr {[prow 1.4] + 0.3}] {
         {dd_b pass_on_b} - {dd_del_b pass_on} - dd_del - window - pass_off vdd
