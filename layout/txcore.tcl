@@ -879,7 +879,7 @@ proc draw_txcore {} {
         [expr {$pass_y + $pins(pass_gate,bottom)}]]
     set line_y(line_n) [expr {$low - 0.6}]
     set line_y(line_p) [expr {$line_y(line_n) - $pitch}]
-    set vss_y [expr {$line_y(line_p) - $pitch}]
+    set vss_y [expr {$line_y(line_p) - 2 * $pitch}]
     set bottom [expr {$vss_y - 1.0}]
     foreach {net drv sense own other} {
         line_n xdrv_n xsense_n xpass_b xpass_a
