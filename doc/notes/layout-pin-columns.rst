@@ -9,5 +9,6 @@ in the layout than in the schematic.
 
 The leaves are now placed from the extent of their pin columns (``left`` and
 ``right`` of each leaf), 0.84 um (two pin pitches) apart, and the pulse
-generator sits between the two drivers so that its outputs run straight
-across to their pins.
+generator sits between the two drivers. In the redrawn core its outputs cross
+to the driver pins on Metal5, so a run never meets the Metal4 of a pin column
+that it passes.
