@@ -679,7 +679,7 @@ proc draw_pulse_gen {} {
         {dd_b up_low_p} - {dd_del_b up_low_n} - {delay_1 window rc_en} -
         {dd_del pass_on} - {d pass_on_b}
     }
-    tracks top [expr {[prow 1.4] + 0.3}] {
+    tracks top [expr {[prow 1.6] + 0.3}] {
         {dd_b pass_on_b} - {dd_del_b pass_on} - dd_del - window - pass_off vdd
         window_s3
     }
