@@ -106,8 +106,8 @@ signoff/txcore.toml``, run ``l2-txcore`` on the extracted layout):
 ===========  =======  =====  =====  =====
 Figure       typical  slow   fast   cold
 ===========  =======  =====  =====  =====
-least        508.7    430.6  499.5  408.8
-largest      514.7    492.5  507.9  519.0
+least        508.8    433.6  499.5  411.8
+largest      514.6    492.6  507.7  519.0
 ===========  =======  =====  =====  =====
 
 The specification's window is 200 to 550 mV, and the core meets it at every

@@ -1,39 +1,40 @@
-Extracted core too slow at the slow corner
-==========================================
+Extracted core at the slow corner
+=================================
 
-With the core extracted, the link still reads every bit at typical, but at
-the slow corner it does not. ``signoff sim signoff/sagrel.toml prbs7 --corner
-slow`` stops in the measurement with 36 transitions reaching rxout a bit
-period or more late (5.29 to 5.52 ns for the first five), so it gives no
-delay, swing or charge figure. The core alone misses the near-end swing row
-at slow and cold (``signoff run signoff/txcore.toml``, least of 16 bits
-137.8 mV at slow and 127.1 mV at cold against 200 mV), because a pull-up
-that starts late cannot lift its line before the sample point.
+The extracted core of the current layout reads every bit at the slow corner,
+and the core alone meets the near-end swing rows at slow and cold. The
+figures below name the run that made them, and each comes from the layout
+extracted by the sign-off tool.
 
-At slow, a rising data edge turns the line_p pull-up gate on 3.35 ns after
-the d pin, against 1.41 ns on the schematic (``signoff sim
-signoff/txcore.toml txcore_swing --corner slow``, extracted and with
-``--schematic``). The delay comes from small gates that now drive real
-wiring:
+===================================  =============  =========  =========
+Figure                               Run            Extracted  Schematic
+===================================  =============  =========  =========
+prbs7 errors at slow                 l2-prbs7-slow  0          0
+prbs7 delay_ns at slow               l2-prbs7-slow  3.643      2.853
+prbs7 stage_share_ns at slow         l2-prbs7-slow  1.016      0.382
+prbs7 stage_pullup_ns at slow        l2-prbs7-slow  1.690      1.059
+least near-end swing at slow, mV     l2-txcore      433.6      not run
+least near-end swing at cold, mV     l2-txcore      411.8      not run
+===================================  =============  =========  =========
 
-===========================  ================  ========================
-Net                          Driver            Wiring, extracted (fF)
-===========================  ================  ========================
-dd, dd_b                     0.6/1.2 um        29
-dd_del, dd_del_b             0.6/1.2 um        28 to 30
-pass_off                     0.4/0.8 um        44
-pass_on                      2/2.4 um          14
-window                       AOI22, 0.6/1.2    11
-delay_3                      0.3/0.6 um        7
-up_gate (each driver)        0.6/2.5 um        11
-up_b (each driver)           NAND4             12
-down_gate (each driver)      NOR3              16
-===========================  ================  ========================
+The prbs7 figures are from ``signoff sim signoff/sagrel.toml prbs7 --corner
+slow --samples 0`` (run ``l2-prbs7-slow``, and ``l2-prbs7-sch-slow`` with
+``--schematic``). The swing figures are from ``signoff run
+signoff/txcore.toml`` (run ``l2-txcore``).
 
-The wiring figures come from ``signoff extract signoff/txcore.toml txcore``
-on the layout of this note. Each of the dd nets and pass_off reaches gates
-in both drivers and in the window logic, so a layout of the same
-architecture cannot bring them near the 3 to 6 fF that the schematic
-estimated. The fix belongs to the schematic sizes of the input buffer, the
-delay-chain output stages, the pass_off inverter and the NAND4 of the
-driver, and is not made here. The rows stay unmet.
+The delay at slow is 0.79 ns longer than on the schematic, and the share stage
+takes most of it. The window opens only once both up_low nets are high, and
+each up_low is pulled up by a 0.3 um PMOS into 8 to 10 fF of wiring. pass_on
+and pass_off, which end the share and start the pull-ups, carry 22 and 25 fF.
+The sizes that would help are listed in the note on the wiring load.
+
+Earlier layout
+--------------
+
+With the second layout of the core, drawn for the first pulse generator and
+driver, ``signoff sim signoff/sagrel.toml prbs7 --corner slow`` stopped in the
+measurement with 36 transitions reaching rxout a bit period or more late, and
+the core alone missed the near-end swing at slow and cold (137.8 mV and
+127.1 mV against 200 mV). A rising data edge turned the line_p pull-up gate
+on 3.35 ns after the d pin, against 1.41 ns on the schematic, because the dd
+nets and pass_off each carried 28 to 44 fF of wiring.
