@@ -72,7 +72,8 @@ The gates that see the most wiring for their size are these:
 
 - The pass_off inverter (MNF 0.6 um, MPF 1.5 um) drives about 25 fF of wiring.
   It sets when the pull-ups may start after the window closes.
-- The pull-down NMOS of the NOR3 (0.3 um each) drives 12 fF on down_gate.
+- The NMOS of the driver's NOR3 (0.3 um each) pull down_gate low through
+  12 fF of wiring.
 - The delay-chain inverters (0.6/1.2 um) drive 15.5 and 18 fF on dd_del and
   dd_del_b.
 - The up_low inverters (MNL 0.6 um, MPL 0.3 um) drive 8 to 10 fF, and the
@@ -87,13 +88,14 @@ Devices                Now             Estimate
 =====================  ==============  ==============================
 MNF, MPF (pass_off)    0.6, 1.5 um     1.5, 3.5 um
 MNL, MPL (up_low)      0.6, 0.3 um     1.2, 0.6 um, same trip point
-MND1 to MND3           0.3 um each     0.6 um each
+MND1 to MND3 (driver)  0.3 um each     0.6 um each
 MND3, MPD3 (dd_del)    0.6, 1.2 um     1, 2 um
 MND2, MPD2 (dd_del_b)  0.6, 1.2 um     1, 2 um, with the RC retuned
 =====================  ==============  ==============================
 
-MND2 and MPD2 load the RC node, so their change moves the share window and
-needs the resistor or capacitor retuned.
+The MND and MPD devices of the last two rows are those of the pulse
+generator. MND2 and MPD2 load the RC node, so their change moves the share
+window and needs the resistor or capacitor retuned.
 
 Link with the core extracted
 ----------------------------
