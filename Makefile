@@ -32,7 +32,7 @@ build/netlist:
 # transmitter core layout and the schematic that LVS compares it with
 layout: build/layout/txcore.gds build/netlist/txcore.spice
 
-build/layout/txcore.gds: layout/txcore.tcl layout/resistor_layers.py
+build/layout/txcore.gds: layout/txcore.tcl layout/resistor_layers.py $(TXCORE_LEAVES:%=build/netlist/%.spice)
 	@mkdir -p build/layout
 	rm -f build/layout/txcore.magic.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/txcore.tcl </dev/null

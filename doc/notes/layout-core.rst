@@ -61,8 +61,9 @@ The device sizes come from the netlisted leaf. ``device`` reads the width,
 length and finger count of each device from ``build/netlist/LEAF.spice`` by
 its name, and it stops with an error when the drain, gate and source in the
 script differ from the netlist. Placement and wiring stay in the script. When
-a device of the hold path changes size, you run ``make netlists layout`` and
-nothing else. A device that is added or removed in the schematic needs its
+a device of the hold path changes size, you run ``make layout`` and nothing
+else, because the GDS depends on the netlisted leaves and is drawn again from
+the new netlist. A device that is added or removed in the schematic needs its
 own ``device`` line.
 
 The track order keeps the switching nets short:
