@@ -537,12 +537,12 @@ proc draw_driver {} {
         up_b release hold_s {hold_d sample_b} hold_gate vss ref line vdd_drv
     }
     tracks midn 2.1 {
-        a - - b - - sense - {pass_off release} - - {pass_on sample_b} -
+        a - - b - - sense - - {pass_off release} - - {pass_on sample_b} -
         {up_gate ref} - {down_gate sample vss} {up_b line}
     }
     tracks midp [expr {$leaf(last,midn) + 0.63}] {
         {up_b hold_gate} release sample hold_d - down_gate - up_gate -
-        {pass_on sample_b} - - pass_off - sense - - b - - a
+        {pass_on sample_b} - - pass_off - - sense - - b - - a
     }
     tracks top [expr {[prow 2.5] + 0.3}] {
         {up_gate hold_src} - {down_gate sample} - {up_b line} {up_low release_s1}
@@ -637,7 +637,7 @@ proc draw_driver {} {
     jumper hold_gate xmhb d
     jumper vdd_drv xmnpu d
     jumper pass_on xmnd1 g
-    jumper pass_off xmna1 g
+    jumper pass_off xmht3 g
     jumper b xmht2 g
     jumper a xmna4 g
 
