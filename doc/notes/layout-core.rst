@@ -107,8 +107,8 @@ signoff/txcore.toml``, run ``l2-txcore`` on the extracted layout):
 ===========  =======  =====  =====  =====
 Figure       typical  slow   fast   cold
 ===========  =======  =====  =====  =====
-least        508.8    433.6  499.5  411.8
-largest      514.6    492.6  507.7  519.0
+least        507.4    433.7  497.5  411.8
+largest      512.9    491.5  505.3  518.1
 ===========  =======  =====  =====  =====
 
 The specification's window is 200 to 550 mV, and the core meets it at every

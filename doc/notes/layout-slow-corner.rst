@@ -10,10 +10,10 @@ extracted by the sign-off tool.
 Figure                               Run            Extracted  Schematic
 ===================================  =============  =========  =========
 prbs7 errors at slow                 l2-prbs7-slow  0          0
-prbs7 delay_ns at slow               l2-prbs7-slow  3.643      2.853
-prbs7 stage_share_ns at slow         l2-prbs7-slow  1.016      0.382
-prbs7 stage_pullup_ns at slow        l2-prbs7-slow  1.690      1.059
-least near-end swing at slow, mV     l2-txcore      433.6      not run
+prbs7 delay_ns at slow               l2-prbs7-slow  3.642      2.853
+prbs7 stage_share_ns at slow         l2-prbs7-slow  1.018      0.382
+prbs7 stage_pullup_ns at slow        l2-prbs7-slow  1.686      1.059
+least near-end swing at slow, mV     l2-txcore      433.7      not run
 least near-end swing at cold, mV     l2-txcore      411.8      not run
 ===================================  =============  =========  =========
 
@@ -22,11 +22,11 @@ slow --samples 0`` (run ``l2-prbs7-slow``, and ``l2-prbs7-sch-slow`` with
 ``--schematic``). The swing figures are from ``signoff run
 signoff/txcore.toml`` (run ``l2-txcore``).
 
-The delay at slow is 0.79 ns longer than on the schematic, and the share stage
-takes most of it. The window opens only once both up_low nets are high, and
-each up_low is pulled up by a 0.3 um PMOS into 8 to 10 fF of wiring. pass_on
-and pass_off, which end the share and start the pull-ups, carry 22 and 25 fF.
-The sizes that would help are listed in the note on the wiring load.
+The delay at slow is 0.79 ns longer than on the schematic. The share and
+pull-up stages each take about 0.63 ns more, and the receiver stages less.
+pass_on and pass_off, which end the share and start the pull-ups, carry 22
+and 24 fF, and pass_off is driven by an inverter of 0.6 um and 1.5 um. The
+sizes that would help are listed in the note on the wiring load.
 
 Earlier layout
 --------------

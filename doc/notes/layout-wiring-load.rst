@@ -18,17 +18,17 @@ generator and driver, as extracted by the same command.
 Net                        Second layout    Current layout   Driver (schematic)
 =========================  ===============  ===============  ==================
 d                          (input pin)      12.1             outside the core
-dd_b                       29               15.0             MNB1/MPB1 1/2 um
+dd_b                       29               15.1             MNB1/MPB1 1/2 um
 dd_del                     28 to 30         15.5             MND3/MPD3 0.6/1.2
-dd_del_b                   28 to 30         18.0             MND2/MPD2 0.6/1.2
+dd_del_b                   28 to 30         18.1             MND2/MPD2 0.6/1.2
 window                     11               9.0              AOI22, 0.6/1.2
-pass_on                    14               22.2             MNG/MPG 2/2.4 um
-pass_off                   44               24.8             MNF/MPF 0.6/1.5
-up_low_p, up_low_n         (new)            9.8, 7.6         MNL/MPL 0.6/0.3
-up_gate (each driver)      11               14.5             MNU/MPU 1.5/3.5
-down_gate (each driver)    16               12.0             NOR3, 0.3/1.5
-up_b (each driver)         12               11.5             NAND4
-sense (each driver)        not recorded     14.8             sensing inverter
+pass_on                    14               22.1             MNG/MPG 2/2.4 um
+pass_off                   44               23.5             MNF/MPF 0.6/1.5
+up_low_p, up_low_n         (new)            9.8, 7.7         MNL/MPL 0.6/0.3
+up_gate (each driver)      11               14.7             MNU/MPU 1.5/3.5
+down_gate (each driver)    16               12.2             NOR3, 0.3/1.5
+up_b (each driver)         12               11.7             NAND4
+sense (each driver)        not recorded     14.3             sensing inverter
 =========================  ===============  ===============  ==================
 
 Values are in fF. In the current core, d and dd_b go to one driver each
@@ -50,10 +50,10 @@ three tracks apart. The layout therefore does the following.
 - Each port leaves on one channel. Its other channels are joined by a jumper
   inside the rows, so the stretch between the devices and the pin column is
   drawn once.
-- Two long Metal4 jumpers never run side by side at one device. With the
-  jumper of d on the gate of the input buffer beside that of dd_b on its
-  drain, d and dd_b coupled by 12.8 fF, and moving the jumper of d to the
-  window gate brought this under 1 fF.
+- No two long Metal4 jumpers sit on the gate and the drain of one device.
+  With the jumper of d on the gate of the input buffer beside that of dd_b
+  on its drain, d and dd_b coupled by 12.8 fF, and moving the jumper of d to
+  the window gate brought this under 1 fF.
 - The nets between the leaves cross on Metal5.
 
 What is left
@@ -61,16 +61,15 @@ What is left
 
 pass_on and pass_off must run from one driver to the other, across the pulse
 generator and both sensing inverters, and pass_on also down to the pass-gate
-strap. Each of dd_b, dd_del and dd_del_b runs across
-the pulse generator and through one driver, whose input gates span about
-15 um of each row. The jumpers between the source and drain channels and the
+strap. Each of dd_b, dd_del and dd_del_b runs across the pulse generator and
+through one driver, whose input gates span about 15 um of each row. The jumpers between the source and drain channels and the
 gate channels are 14 to 22 um long, because the gate channels of each leaf
 hold 9 to 19 tracks. A leaf drawn with its outputs joined between the rows
 would be needed to bring these nets under 10 fF.
 
 The gates that see the most wiring for their size are these:
 
-- The pass_off inverter (MNF 0.6 um, MPF 1.5 um) drives about 25 fF of wiring.
+- The pass_off inverter (MNF 0.6 um, MPF 1.5 um) drives about 24 fF of wiring.
   It sets when the pull-ups may start after the window closes.
 - The NMOS of the driver's NOR3 (0.3 um each) pull down_gate low through
   12 fF of wiring.
@@ -111,30 +110,29 @@ Figure                  typical    typical     slow       slow
                         extracted  schematic   extracted  schematic
 ======================  =========  ==========  =========  ==========
 errors                  0          0           0          0
-delay_ns                2.341      1.849       3.643      2.853
-stage_share_ns          0.391      0.252       1.016      0.382
-stage_pullup_ns         1.153      0.743       1.690      1.059
-stage_far_ns            0.335      0.402       0.683      0.502
-stage_rx_ns             0.551      0.530       1.021      0.964
-q_drv_pc                0.3395     0.3120      0.3224     0.2992
-q_tx_pc                 0.1998     0.0972      0.1624     0.0809
-q_rx_pc                 0.0656     0.0646      0.0338     0.0332
-charge_pc               0.605      0.474       0.519      0.413
-swing_min_mv            504.7      444.8       387.4      432.4
-swing_max_mv            522.1      460.1       496.9      455.7
+delay_ns                2.340      1.849       3.642      2.853
+stage_share_ns          0.391      0.252       1.018      0.382
+stage_pullup_ns         1.151      0.743       1.686      1.059
+stage_far_ns            0.337      0.402       0.684      0.502
+stage_rx_ns             0.551      0.530       1.020      0.964
+q_drv_pc                0.3384     0.3120      0.3222     0.2992
+q_tx_pc                 0.1989     0.0972      0.1615     0.0809
+q_rx_pc                 0.0657     0.0646      0.0338     0.0332
+charge_pc               0.603      0.474       0.518      0.413
+swing_min_mv            502.9      444.8       387.5      432.4
+swing_max_mv            520.3      460.1       496.1      455.7
 ======================  =========  ==========  =========  ==========
 
 The link reads every bit at both corners with the core extracted. The delay
-grows by 0.49 ns at typical and by 0.79 ns at slow, most of it in the share
-and pull-up stages, where pass_on, pass_off, up_gate and the up_low nets
-switch. At typical the delay row (at most 2 ns) is met on the schematic and
+grows by 0.49 ns at typical and by 0.79 ns at slow. The share and pull-up
+stages grow most, by 0.14 and 0.41 ns at typical and by 0.64 and 0.63 ns at
+slow, and they run through pass_on, pass_off, the driver NAND4 and up_gate. At typical the delay row (at most 2 ns) is met on the schematic and
 missed with the core extracted. The vdd_tx charge per bit is about twice the
 schematic's at both corners. The extracted netlist gives every device its
 drawn drain and source areas, which the schematic netlist leaves out, so not
 all of this difference is wiring. How it splits between the two was not
-measured. The saving of save1010 cannot be read with the core
-extracted yet, because that bench does not find the inner nets of the
-extracted core.
+measured. The saving of save1010 cannot be read with the core extracted yet,
+because that bench does not find the inner nets of the extracted core.
 
 Earlier layouts
 ---------------
