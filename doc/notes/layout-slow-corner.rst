@@ -22,8 +22,8 @@ slow --samples 0`` (run ``l2-prbs7-slow``, and ``l2-prbs7-sch-slow`` with
 ``--schematic``). The swing figures are from ``signoff run
 signoff/txcore.toml`` (run ``l2-txcore``).
 
-The delay at slow is 0.79 ns longer than on the schematic. The share and
-pull-up stages each take about 0.63 ns more, and the receiver stages less.
+The delay at slow is 0.79 ns longer than on the schematic, and the share and
+pull-up stages each read about 0.63 ns more than on the schematic.
 pass_on and pass_off, which end the share and start the pull-ups, carry 22
 and 24 fF, and pass_off is driven by an inverter of 0.6 um and 1.5 um. The
 sizes that would help are listed in the note on the wiring load.
