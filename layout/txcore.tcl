@@ -925,7 +925,7 @@ proc draw_txcore {} {
     foreach net {d rc_en} {
         lassign [pin_at xpulse $net] x y
         vwire metal4 $x [expr {$y - 0.4}] [expr {$y + 0.4}]
-        tag metal4 $x $y $net $index
+        tag metal4 $x [expr {$y - 0.3}] $net $index
         incr index
     }
 }
