@@ -131,8 +131,28 @@ missed with the core extracted. The vdd_tx charge per bit is about twice the
 schematic's at both corners. The extracted netlist gives every device its
 drawn drain and source areas, which the schematic netlist leaves out, so not
 all of this difference is wiring. How it splits between the two was not
-measured. The saving of save1010 cannot be read with the core extracted yet,
-because that bench does not find the inner nets of the extracted core.
+measured.
+
+The saving figures below are from ``signoff sim signoff/sagrel.toml save1010
+--corner CORNER --samples 0`` with the core extracted (runs ``l2-save1010``
+and ``l2-save1010-slow``) and with ``--schematic`` (runs ``l2-save1010-sch``
+and ``l2-save1010-sch-slow``).
+
+============  =========  ==========  =========  ==========
+Figure        typical    typical     slow       slow
+              extracted  schematic   extracted  schematic
+============  =========  ==========  =========  ==========
+saving_pct    21.73      23.88       18.10      27.06
+window_ps     857.5      593.2       1216.6     819.8
+overlap_ps    0          0           0          0
+q_on_pc       1.103      0.886       0.995      0.789
+q_off_pc      1.410      1.164       1.215      1.082
+============  =========  ==========  =========  ==========
+
+With the core extracted the saving at typical still meets its row (at least
+20 %), with 1.7 points to spare. The share window is about 45 % longer than on
+the schematic at both corners, because the window, pass_on_b and pass_on nets
+of the drawn core are slower.
 
 Earlier layouts
 ---------------
