@@ -150,9 +150,8 @@ q_off_pc      1.410      1.164       1.215      1.082
 ============  =========  ==========  =========  ==========
 
 With the core extracted the saving at typical still meets its row (at least
-20 %), with 1.7 points to spare. The share window is about 45 % longer than on
-the schematic at both corners, because the window, pass_on_b and pass_on nets
-of the drawn core are slower.
+20 %), with 1.7 points to spare. At slow it falls by 9 points. The share
+window is 45 to 48 % longer than on the schematic at both corners.
 
 Earlier layouts
 ---------------
