@@ -48,42 +48,42 @@ C {lab_pin.sym} 920 270 0 1 {name=l22 sig_type=std_logic lab=vdd_rx}
 C {lab_pin.sym} 880 300 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 300 0 1 {name=l24 sig_type=std_logic lab=vdd_rx}
 T {matched to MKP} 960 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=MPT w=6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=MPT w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 130 0 1 {name=l25 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 1320 70 0 1 {name=l26 sig_type=std_logic lab=vdd_rx}
+C {lab_pin.sym} 1320 70 0 1 {name=l26 sig_type=std_logic lab=tail_src}
 C {lab_pin.sym} 1280 100 0 0 {name=l27 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1320 100 0 1 {name=l28 sig_type=std_logic lab=vdd_rx}
-T {6u/0.13u: PMOS tail, short L for headroom at 1.08 V} 1360 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=MP1 w=3.75u l=0.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8u/0.13u: PMOS tail, short L for headroom at 1.08 V, source on RTS} 1360 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=MP1 w=5u l=0.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 330 0 1 {name=l29 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1320 270 0 1 {name=l30 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} 1280 300 0 0 {name=l31 sig_type=std_logic lab=fol_n}
 C {lab_pin.sym} 1320 300 0 1 {name=l32 sig_type=std_logic lab=vdd_rx}
-T {3.75u/0.16u: PMOS pair carries the weak side, width set by the slow-corner delay against the fast-corner current} 1360 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 300 0 0 {name=MP2 w=3.75u l=0.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {5u/0.16u: PMOS pair carries the weak side, width set by the slow-corner delay against the fast-corner current} 1360 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 300 0 0 {name=MP2 w=5u l=0.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 330 0 1 {name=l33 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1720 270 0 1 {name=l34 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} 1680 300 0 0 {name=l35 sig_type=std_logic lab=fol_p}
 C {lab_pin.sym} 1720 300 0 1 {name=l36 sig_type=std_logic lab=vdd_rx}
 T {matched to MP1} 1760 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=MN1 w=1.5u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=MN1 w=2u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 470 0 1 {name=l37 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1320 530 0 1 {name=l38 sig_type=std_logic lab=tail_n}
 C {lab_pin.sym} 1280 500 0 0 {name=l39 sig_type=std_logic lab=fol_n}
 C {lab_pin.sym} 1320 500 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {1.5u/0.25u: NMOS pair at 0.4 of the PMOS width, keeps the balance level near the output inverter trip} 1360 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=MN2 w=1.5u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u/0.25u: NMOS pair at 0.4 of the PMOS width, keeps the balance level near the output inverter trip} 1360 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=MN2 w=2u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 470 0 1 {name=l41 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1720 530 0 1 {name=l42 sig_type=std_logic lab=tail_n}
 C {lab_pin.sym} 1680 500 0 0 {name=l43 sig_type=std_logic lab=fol_p}
 C {lab_pin.sym} 1720 500 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {matched to MN1} 1760 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 700 0 0 {name=MNT w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 700 0 0 {name=MNT w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 670 0 1 {name=l45 sig_type=std_logic lab=tail_n}
 C {lab_pin.sym} 1320 730 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 700 0 0 {name=l47 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1320 700 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {3u/0.13u: NMOS tail, short L for headroom at 1.08 V} 1360 740 0 0 0.2 0.2 {}
+T {4u/0.13u: NMOS tail, short L for headroom at 1.08 V} 1360 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MPO w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 330 0 1 {name=l49 sig_type=std_logic lab=rxout}
 C {lab_pin.sym} 2120 270 0 1 {name=l50 sig_type=std_logic lab=vdd_rx}
@@ -104,6 +104,14 @@ C {sg13g2_pr/cap_cmim.sym} 100 700 0 0 {name=CFN model=cap_cmim w=8u l=8u m=1 sp
 C {lab_pin.sym} 100 670 0 0 {name=l77 sig_type=std_logic lab=fol_n}
 C {lab_pin.sym} 100 730 0 0 {name=l78 sig_type=std_logic lab=in_n}
 T {matched to CFP, bottom plate on the line} 160 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 700 0 0 {name=RTS w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 670 0 0 {name=l79 sig_type=std_logic lab=vdd_rx}
+C {lab_pin.sym} 1700 730 0 0 {name=l80 sig_type=std_logic lab=tail_src}
+T {rppd 0.5u x 9.5u, about 5 kohm: limits the idle current at fast, where both tails conduct with in_p low} 1760 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 700 0 0 {name=CTS model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 670 0 0 {name=l81 sig_type=std_logic lab=vdd_rx}
+C {lab_pin.sym} 2100 730 0 0 {name=l82 sig_type=std_logic lab=tail_src}
+T {30u x 30u MIM, about 1.4 pF: supplies the edge current so that RTS does not slow the slow corner} 2160 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 100 850 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 100 820 0 0 {name=l57 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 100 880 0 0 {name=l58 sig_type=std_logic lab=vss}
