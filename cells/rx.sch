@@ -84,18 +84,18 @@ C {lab_pin.sym} 1320 730 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 700 0 0 {name=l47 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1320 700 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {4u/0.13u: NMOS tail, short L for headroom at 1.08 V} 1360 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MPO w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MPO w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 330 0 1 {name=l49 sig_type=std_logic lab=rxout}
 C {lab_pin.sym} 2120 270 0 1 {name=l50 sig_type=std_logic lab=vdd_rx}
 C {lab_pin.sym} 2080 300 0 0 {name=l51 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2120 300 0 1 {name=l52 sig_type=std_logic lab=vdd_rx}
-T {1u/0.13u: output inverter, drives one cell input and 10 fF} 2160 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 500 0 0 {name=MNO w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.5u/0.13u: output inverter, drives one cell input and 10 fF} 2160 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 500 0 0 {name=MNO w=0.75u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 470 0 1 {name=l53 sig_type=std_logic lab=rxout}
 C {lab_pin.sym} 2120 530 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 500 0 0 {name=l55 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2120 500 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {0.5u/0.13u: trip near the Bazes balance point} 2160 540 0 0 0.2 0.2 {}
+T {0.75u/0.13u: trip near the Bazes balance point} 2160 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=CFP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 470 0 0 {name=l75 sig_type=std_logic lab=fol_p}
 C {lab_pin.sym} 100 530 0 0 {name=l76 sig_type=std_logic lab=in_p}
