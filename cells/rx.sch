@@ -104,10 +104,10 @@ C {sg13g2_pr/cap_cmim.sym} 100 700 0 0 {name=CFN model=cap_cmim w=8u l=8u m=1 sp
 C {lab_pin.sym} 100 670 0 0 {name=l77 sig_type=std_logic lab=fol_n}
 C {lab_pin.sym} 100 730 0 0 {name=l78 sig_type=std_logic lab=in_n}
 T {matched to CFP, bottom plate on the line} 160 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 700 0 0 {name=RTS w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 700 0 0 {name=RTS w=0.5u l=10.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 670 0 0 {name=l79 sig_type=std_logic lab=vdd_rx}
 C {lab_pin.sym} 1700 730 0 0 {name=l80 sig_type=std_logic lab=tail_src}
-T {rppd 0.5u x 9.5u, about 5 kohm: limits the idle current at fast, where both tails conduct with in_p low} 1760 740 0 0 0.2 0.2 {}
+T {rppd 0.5u x 10.5u, about 5.5 kohm: limits the idle current at fast, where both tails conduct with in_p low} 1760 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 700 0 0 {name=CTS model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 670 0 0 {name=l81 sig_type=std_logic lab=vdd_rx}
 C {lab_pin.sym} 2100 730 0 0 {name=l82 sig_type=std_logic lab=tail_src}
