@@ -25,8 +25,8 @@ follower levels by about 55 mV, which gives the PMOS pair more drive at
 1.08 V. The current saved went to a core 1.5 times wider (tails, both pairs).
 The output inverter is unchanged.
 
-The PMOS tail has since been given a bypassed resistor, and the core and the
-output inverter were widened by a half, as the note on the receiver idle
+The PMOS tail has since been given a bypassed resistor, the core was widened
+by a third and the output inverter by a half, as the note on the receiver idle
 current above budget with in_p low describes. The figures below are those
 of that receiver unless a column says otherwise.
 
