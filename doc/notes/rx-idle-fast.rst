@@ -84,6 +84,35 @@ by 0.03 ns. At ff, 1.32 V and 85 C the worst state now draws 39.8 uA
 The offset sigma is 4.91 mV (offset, 50 samples at typical and 1.08 V),
 against 5.56 mV before.
 
+In the link, with the transmitter core taken from its schematic, the
+figures before and after the change are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (testbench, corner)
+     - Before
+     - After
+   * - Receiver charge per bit, pC (save1010, fast)
+     - 0.214
+     - 0.173
+   * - Saving of recycling, % (save1010, fast)
+     - 16.47
+     - 16.75
+   * - Link delay d to rxout, ns (prbs7, slow)
+     - 2.853
+     - 2.854
+   * - Receiver stage, ns (prbs7, slow)
+     - 0.964
+     - 0.989
+   * - PRBS7 errors (prbs7, slow)
+     - 0
+     - 0
+
+The receiver stage of the link is 25 ps slower although the rx testbench is
+6 ps faster. The PRBS7 record has runs of edges closer together than the
+8 ns of RTS and CTS, so tail_src has not fully recovered at every edge.
+
 Attempts
 --------
 
@@ -152,5 +181,9 @@ Every figure is from the schematic. You repeat them by running
 
     signoff sim signoff/sagrel.toml rx --corner CORNER
     signoff sim signoff/sagrel.toml offset --corner typical --samples 50 --at vdd=1.08
+    signoff sim signoff/sagrel.toml save1010 --corner fast --schematic
+    signoff sim signoff/sagrel.toml prbs7 --corner slow --schematic
 
-for each of typical, slow, fast and cold.
+with the rx testbench at each of typical, slow, fast and cold. The link
+figures before the change come from the same two runs on the schematic of
+the receiver of the bypass note.
