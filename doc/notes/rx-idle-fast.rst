@@ -110,8 +110,9 @@ figures before and after the change are these.
      - 0
 
 The receiver stage of the link is 25 ps slower although the rx testbench is
-6 ps faster. The PRBS7 record has runs of edges closer together than the
-8 ns of RTS and CTS, so tail_src has not fully recovered at every edge.
+6 ps faster. A likely cause is that edges in the PRBS7 record follow each
+other more closely than the 8 ns of RTS and CTS, so that tail_src has not
+recovered at every edge. This was not checked on the waveforms.
 
 Attempts
 --------
@@ -169,9 +170,9 @@ Remaining exposure
 ------------------
 
 The worst idle state still rises when the line swing is small. With in_p at
-0 V and in_n at 0.16 V the receiver draws about 52 uA at fast (DC operating
-point, same deck), against about 75 uA before. The rx testbench does not
-cover such a state.
+0 V and in_n swept from 0 to 0.45 V, the receiver draws up to 50 uA at fast,
+at in_n of 0.16 V (DC sweep, same deck), against up to 75 uA before, at
+0.28 V. The rx testbench does not cover such a state.
 
 Runs
 ----
