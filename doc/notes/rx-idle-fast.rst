@@ -14,7 +14,8 @@ What was seen
 At the fast corner the receiver drew 9.4 uA with in_p high but 47.3 uA with
 in_p low (rx testbench, ``rx_current_max_ua``). The mean of both states,
 28.4 uA, met the rx_current row, but the worst state was above the plan's
-40 uA. At ff, 1.32 V and 85 C the same state drew 74.5 uA.
+40 uA. At ff, 1.32 V and 85 C the same state drew 74.5 uA (DC operating point of a
+deck in the build area with the kit's ff models).
 
 Cause
 -----
@@ -36,9 +37,9 @@ RTS limits the DC current of the PMOS tail. With in_p low at fast it drops
 about 80 mV, which takes drive from MP1, and the bias branch falls from
 35.6 uA to 16.4 uA. The follower sources rise from 7.6 uA to 10.2 uA,
 because the bias node now sits lower. At the slow corner the tail draws
-under 2 uA at idle, so tail_src stays within 10 mV of vdd_rx. CTS supplies the charge of each edge, so
-that the tail still sees nearly the full supply during the switching. Its
-time constant with RTS is about 8 ns. The wider core and output inverter
+under 2 uA at idle, so tail_src stays within 10 mV of vdd_rx. CTS supplies
+the charge of each edge, so that the tail still sees nearly the full supply
+during the switching. Its time constant with RTS is about 8 ns. The wider core and output inverter
 win back the delay at slow that the remaining droop costs.
 
 .. list-table::
