@@ -69,39 +69,50 @@ because the receiver current, which recycling cannot save, is largest there.
 ## Using the project
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
-xschem, ngspice, tclsh 8.6 with tcltest and tcllib, GNU make, and `signoff`,
-the sign-off command that judges every row of the specification. Only a run
-whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every check that failed is on the list of open items in `signoff/pending`.
+xschem, ngspice, Magic, netgen, KLayout, tclsh 8.6 with tcltest and tcllib,
+GNU make, and `signoff`, the sign-off command that judges every row of the
+specification. Only a run whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every check that failed is on the list of open items
+in `signoff/pending`.
 
-To set up and test a fresh machine, run these two commands from the
-project's root:
+To run the link and pass the tests on a fresh machine, run these two
+commands from the project's root. Each installs the Debian packages it uses
+(`.ci/install`), netlists the leaves and draws the core first.
 
 ```
-sudo apt-get install -y tcl8.6 tcllib make git
-.ci/run
+make link
+make test
 ```
 
-`.ci/run` checks the tools, netlists every schematic, runs the tcltests and
-then `signoff run` on each configuration in `signoff/` (through `make test`),
-and ends with a line of the form `N passed, N failed`.
+`make link` runs the PRBS7 record at 200 Mb/s at the typical corner with the
+core extracted and prints its figures. `make test` runs the tcltests, the
+project's own rule deck on the drawn core and `signoff run` on each
+configuration in `signoff/`. `.ci/run` calls `make test` from a clean tree,
+prints the open items and its own time, and ends with a line of the form
+`N passed, N failed`.
 
 | Target | What it does |
 |---|---|
 | `make netlists` | netlists the xschem leaf cells into `build/netlist` |
+| `make layout` | draws the transmitter core in Magic into `build/layout/txcore.gds` and writes the schematic that LVS compares it with |
+| `make rules` | runs the own rule deck (LU.b and the wide-metal spacing rules) on the drawn core |
+| `make png` | draws `doc/txcore.png` from the layout with KLayout |
 | `make link` | runs the PRBS7 link at 200 Mb/s at the typical corner and prints its figures |
-| `make prbs7`, `save1010`, `offset`, `startup`, `loop`, `prbs7_400`, `rx` | runs one testbench at one corner (`CORNER=slow`, default `typical`) |
-| `make tcltest` | runs the tcltests of the measurement scripts |
-| `make test` | runs the tcltests, then `signoff run` on each configuration |
+| `make prbs7`, `save1010`, `offset`, `startup`, `loop`, `prbs7_400`, `rx` | runs one testbench at one corner without mismatch (`CORNER=slow`, default `typical`) |
+| `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (`crossings/sagrel-crossings.toml`) |
+| `make tcltest` | runs the tcltests of the scripts and of the rule deck |
+| `make test` | runs the tcltests, the rule deck and `signoff run` on each configuration |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: pulse_gen, driver, sense_inv, pass_gate, rx |
-| `spice/` | hand-written levels above the leaves: txcore and the link with its test lines |
+| `spice/` | hand-written levels above the leaves: txcore, and the far end of the link with its test lines |
+| `layout/` | the Magic script that draws txcore, and the own KLayout rule deck |
 | `benches/` | ngspice testbenches and the generated PRBS7 stimulus |
 | `scripts/` | Tcl stimulus generator and measurements |
-| `tests/` | tcltests of the scripts, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the open items |
-| `doc/` | the design review table and notes on design failures |
+| `tests/` | tcltests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations of the link and of the drawn core, the copy of the locked limits and the open items |
+| `crossings/` | the configuration of the crossing corners, used only by `make crossings` |
+| `doc/` | the design review table, the picture of the core and notes on design failures |
