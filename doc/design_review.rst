@@ -233,4 +233,69 @@ blocks whose scheme changed afterwards.
        1.32 ns).
      - ``prbs7`` at slow, whose longest runs are seven bits, prints the
        worst receiver stage.
+   * - 22
+     - The drawn leaves of the core carry no estimated wire loads, so every
+       figure of the link run with ``--schematic`` is optimistic. On 1010 at
+       typical the saving reads 23.88% without the loads and 21.82% with
+       them, and vdd_tx takes 0.190 against 0.242 pC per bit.
+     - serious
+     - The drawn leaves lose their estimates because the extracted layout
+       now gives the wiring, and every link row is judged with the core
+       extracted. The results table of the README gives the schematic
+       columns as the leaves stand, without wiring of the core, and says so.
+     - ``signoff run signoff/sagrel.toml``, whose last line lists only the
+       receiver and the load inverter as simulated from the schematic.
+   * - 23
+     - The sampling instant of the hold path rests on wiring. Without the
+       4 fF estimate on ``release`` the loop testbench reads 13.77 mV at
+       fast and 11.37 mV at cold, because the store is sampled while the
+       near end still carries the overshoot of the cut-off. With the first
+       redrawn core extracted it read 10.33 mV at slow.
+     - serious
+     - The weak PMOS that releases the sample (MRP3) is lengthened from
+       1.6 um to 3.2 um, so the store is released later by a sized device
+       and not by a few fF of wire.
+     - The locked row ``swing_loop`` at every corner with the core
+       extracted, and ``loop_mismatch`` with 10 samples at typical.
+   * - 24
+     - At cold the pull-up does not reach its cut-off within a 5 ns bit on
+       1010, so the opening of the pass gates waits on up_low at every edge
+       and the pass gates lose 0.2 to 0.42 ns of the window.
+     - moderate
+     - Not fixed, because every row is met at cold. A faster up_low
+       detector, or a close timed from pass_on, would give the time back.
+     - ``save1010`` at cold (saving rows) and ``stage_share_ns`` of
+       ``prbs7`` at cold.
+   * - 25
+     - A pulse on d shorter than the window shares a held line down and
+       leaves it undriven. After a 300 ps pulse at slow the line sits at
+       0.35 V for more than 14.5 ns, because the sense node recovers only
+       through its 0.15 um by 2 um PMOS, and the reset device acts only while
+       b is low. rxout stayed correct in every case.
+     - moderate
+     - Not fixed. The specification's data are whole bits from the bench,
+       so no row is affected. A reset of the sense node after each share
+       would close it, and it stays on the list of open items for the bus
+       with several bits.
+     - None yet. A glitch testbench with pulses of 300 ps and 700 ps at every
+       corner is listed as open.
+   * - 26
+     - The overlap figure checks only the pull-ups, and ``window_ps`` reads
+       the AOI22 output, not the pass gate. The pull-down overlap measured
+       with probes is at most 1 fC per edge.
+     - minor
+     - Not changed, because nothing fails.
+     - ``save1010`` at every corner.
+   * - 27
+     - The held level at cold depends on the supply order, 0.508 V with
+       vdd_tx and vdd_drv together and 0.491 V with vdd_drv 100 ns late.
+     - minor
+     - Not changed. Both levels lie inside the swing window.
+     - ``prbs7`` swing rows at cold.
+   * - 28
+     - A 700 ps pulse on d is longer than the 593 ps window at typical, but
+       the window stays open for 1.08 ns and no pull-up turns on.
+     - minor
+     - As finding 25.
+     - As finding 25.
 
