@@ -252,9 +252,10 @@ blocks whose scheme changed afterwards.
        near end still carries the overshoot of the cut-off. With the first
        redrawn core extracted it read 10.33 mV at slow.
      - serious
-     - The weak PMOS that releases the sample (MRP3) is lengthened from
-       1.6 um to 3.2 um, so the store is released later by a sized device
-       and not by a few fF of wire.
+     - Not fixed. Lengths of 0.8 to 3.2 um for the weak PMOS that releases
+       the sample (MRP3) were tried with the core extracted, and none meets
+       10 mV at both slow and cold (note on the held-line ripple at slow).
+       The release needs to follow the settling of the line.
      - The locked row ``swing_loop`` at every corner with the core
        extracted, and ``loop_mismatch`` with 10 samples at typical.
    * - 24
