@@ -299,4 +299,34 @@ blocks whose scheme changed afterwards.
      - minor
      - As finding 25.
      - As finding 25.
+   * - 29
+     - With edges closer than the 8 ns recovery of the receiver's tail
+       resistor and its bypass capacitor, tail_src sags by the average tail
+       current times the resistor, and the receiver slows down. PRBS7 at
+       400 Mb/s at typical reads 2.442 ns and 57 ps of setup margin, against
+       2.337 ns and 163 ps before the tail resistor, with 0 errors. A larger
+       capacitor does not help.
+     - serious
+     - Not fixed. The idle current at fast is to be limited in the bias
+       branch instead of in the tail that also carries the edge current.
+     - ``prbs7_400`` at typical (stretch row) and ``stage_rx_ns`` of
+       ``prbs7`` at every corner.
+   * - 30
+     - At ff, 1.32 V and 85 C the worse idle state of the receiver draws
+       39.8 uA against 40 uA, and 10 of 40 mismatch samples pass 40 uA.
+       The fast corner of the sign-off is at 0 C, where it reads 30.65 uA.
+     - moderate
+     - Not fixed. The tail resistor can be lengthened once finding 29 is
+       settled.
+     - ``make crossings`` runs ``rx`` at ff, 1.08 V and 85 C, and at ff with
+       wcs passives. The hot case at 1.32 V is listed as open.
+   * - 31
+     - The isolated falling edge of the receiver at cold takes 1172 ps with
+       the tail resistor, against 1078 ps before, because tail_src sags
+       11.5 mV in the in_p-high state. The receiver note lists only the
+       larger edge.
+     - minor
+     - The rx testbench prints both edges (``delay_rise_ns``,
+       ``delay_fall_ns``).
+     - ``rx`` at cold.
 
