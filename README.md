@@ -29,42 +29,73 @@ matters is supply charge per bit.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves with junction
-areas and estimated wire loads, ideal pi lines as the specification defines
-them). None comes from an extracted layout or the model yet, because the
-driver core is not drawn and the model is not built. Each column is one run of
-`signoff sim signoff/sagrel.toml BENCH --corner CORNER`, where BENCH is the
-testbench named in the first column. The offset is the sigma of 50
-fixed-seed mismatch samples (`--samples 50 --at vdd=1.08`).
+Each figure below names its testbench. The schematic columns come from
+`signoff sim signoff/sagrel.toml prbs7 save1010 loop startup rx --corner
+typical,slow,fast,cold --samples 0 --schematic`. The drawn leaves of the core
+carry no wire loads there, because their layout now gives them, so these
+columns leave out the wiring of the core and read optimistic. The extracted
+columns come from `signoff run signoff/sagrel.toml`, with the core drawn and
+extracted (capacitance only) and the receiver from its schematic with its
+estimated wire loads. The receiver testbench does not contain the core, so
+its two columns agree. The lines are ideal pi models, as the specification
+defines them.
 
-| Figure (testbench) | Limit | typical | slow | fast | cold |
-|---|---|---|---|---|---|
-| PRBS7 errors at 200 Mb/s (prbs7) | 0 | 0 | 0 | 0 | 0 |
-| Bits compared (prbs7) | at least 127 | 127 | 127 | 127 | 127 |
-| Supply charge per bit, pC (prbs7) | 1.4 at typical | 0.534 | 0.449 | 0.638 | 0.460 |
-| vdd_drv, vdd_tx, vdd_rx charge per bit, pC (prbs7) | | 0.318, 0.125, 0.090 | 0.294, 0.106, 0.050 | 0.315, 0.147, 0.175 | 0.310, 0.102, 0.047 |
-| Far-end swing, mV (prbs7) | 200 to 550 | 448 to 464 | 409 to 459 | 423 to 438 | 411 to 493 |
-| Delay d to rxout, ns (prbs7) | 2.0 at slow | 2.17 | **3.59** | 1.50 | 4.73 |
-| Setup and hold margin at the capture edge, ns (prbs7) | | 2.83, 2.05 | 1.41, 3.33 | 3.50, 1.43 | 0.27, 4.27 |
-| Saving of recycling, 1010 (save1010) | 20% at typical, 12% | 20.05% | 25.11% | 13.33% | 26.31% |
-| Stretch saving (save1010) | 25% at typical | **20.05%** | | | |
-| Pass gate on while a pull-up conducts, ps per bit (save1010) | 0, project row | 0 | 0 | 0 | **148** |
-| PRBS7 errors at 400 Mb/s (prbs7_400) | 0 at typical | 0 | | | |
-| Receiver offset sigma at 1.08 V, mV (offset) | 10 | 6.5 | | | |
-| Receiver start-up, ns (startup) | 500 | 1.6 | 7.0 | 1.0 | 52 |
-| Far-end ripple after cut-off, mV (loop) | 10 | 1.8 | 3.3 | 4.3 | 7.7 |
-| Receiver current, uA (rx) | 40, project row | 15.0 | 7.9 | 31.6 | 8.3 |
-| Receiver delay, ns (rx) | | 0.57 | 1.08 | 0.41 | 1.82 |
-| Receiver input capacitance, fF (rx) | | 8.7 | 8.9 | 8.5 | 9.2 |
-| Receiver gain, dB (rx) | | 26.5 | 26.2 | 26.2 | 29.0 |
+| Figure (testbench) | Limit | typical, schematic | typical, extracted | slow, schematic | slow, extracted | fast, schematic | fast, extracted | cold, schematic | cold, extracted |
+|---|---|---|---|---|---|---|---|---|---|
+| PRBS7 errors at 200 Mb/s (prbs7) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Bits compared (prbs7) | at least 127 | 127 | 127 | 127 | 127 | 127 | 127 | 127 | 127 |
+| Supply charge per bit, pC (prbs7) | 1.4 at typical | 0.479 | 0.609 | 0.418 | 0.522 | 0.569 | 0.726 | 0.420 | 0.490 |
+| vdd_drv, vdd_tx, vdd_rx charge per bit, pC (prbs7) |  | 0.312, 0.097, 0.070 | 0.339, 0.199, 0.072 | 0.300, 0.081, 0.037 | 0.322, 0.162, 0.038 | 0.310, 0.120, 0.139 | 0.353, 0.244, 0.130 | 0.312, 0.077, 0.031 | 0.304, 0.155, 0.031 |
+| Far-end swing, mV (prbs7) | 200 to 550 | 445 to 460 | 503 to 520 | 432 to 456 | 387 to 496 | 418 to 439 | 497 to 513 | 429 to 491 | 364 to 521 |
+| Delay d to rxout, ns (prbs7) | 2.0 at slow | 1.86 | 2.37 | 2.85 | 3.71 | 1.35 | 1.67 | 3.99 | 4.87 |
+| Stages: share, pull-up, far end, receiver, ns (prbs7) |  | 0.25, 0.74, 0.40, 0.59 | 0.39, 1.15, 0.34, 0.62 | 0.38, 1.06, 0.50, 0.99 | 1.02, 1.69, 0.69, 1.04 | 0.18, 0.51, 0.36, 0.39 | 0.27, 0.77, 0.33, 0.41 | 0.58, 1.23, 0.51, 1.98 | 1.08, 1.91, 0.46, 2.08 |
+| Setup and hold margin at the capture edge, ns (prbs7) |  | 3.14, 1.79 | 2.63, 2.24 | 2.15, 2.55 | 1.29, 3.35 | 3.65, 1.33 | 3.33, 1.63 | 1.01, 3.36 | 0.13, 4.11 |
+| Saving of recycling, 1010, % (save1010) | 20 at typical, 12 | 23.87 | 21.85 | 26.97 | 18.05 | 16.75 | 15.03 | 26.96 | 22.20 |
+| Pass gate on while a pull-up conducts, ps per bit (save1010) | 0, project row | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Share window, ps (save1010) |  | 593 | 858 | 820 | 1217 | 405 | 576 | 994 | 1448 |
+| Far-end ripple after cut-off, mV (loop) | 10 | 2.89 | 3.42 | 4.70 | 10.33 | 13.47 | 3.38 | 11.50 | 9.75 |
+| Receiver start-up, ns (startup) | 500 | 29.2 | 29.0 | 59.1 | 58.5 | 14.5 | 14.9 | 154.8 | 154.3 |
+| Receiver current, mean and worse state, uA (rx) | 40, project rows | 9.0, 11.2 | 9.0, 11.2 | 3.9, 4.7 | 3.9, 4.7 | 21.1, 30.7 | 21.1, 30.7 | 4.1, 4.3 | 4.1, 4.3 |
+| Receiver delay, ns (rx) |  | 0.49 | 0.49 | 0.76 | 0.76 | 0.39 | 0.39 | 1.43 | 1.43 |
+| Receiver input capacitance, fF (rx) |  | 16.6 | 16.6 | 21.8 | 21.8 | 13.1 | 13.1 | 20.8 | 20.8 |
+| Receiver gain, dB (rx) |  | 26.3 | 26.3 | 26.1 | 26.1 | 26.2 | 26.2 | 28.6 | 28.6 |
 
-Figures in bold miss their limit, and every miss is an open item in
-`signoff/pending` with its reason. The delay row is judged at the slow corner
-only and the stretch rows at typical only. At typical the recycling saves
-20.05% of the supply charge of the same circuit with `rc_en` low (0.968 pC
-against 1.210 pC per bit on the 1010 pattern), so the 20% row is met, but
-with only 0.05 points to spare. The saving at the fast corner is lowest
-because the receiver current, which recycling cannot save, is largest there.
+Figures that miss a limit are listed in `signoff/pending` with their reason.
+With the core extracted, the delay at slow reads 3.71 ns against 2.0 ns and
+the ripple at slow 10.33 mV against 10 mV. Every other binding row is met at
+every corner. At typical, recycling saves 21.85% of the supply charge of the
+same circuit with `rc_en` low, and the saving is lowest at fast (15.03%),
+where the receiver's current is largest. The delay row is judged at slow
+only and the charge row at typical only.
+
+### Mismatch
+
+| Figure (testbench) | Limit | Result, extracted, 10 samples at typical |
+|---|---|---|
+| PRBS7 errors (prbs7) | 0 in every sample | 0 in every sample |
+| Saving on 1010, % (save1010) | 20 in every sample | 21.07 to 23.19 in 9 samples; sample 2 has no operating point |
+| Far-end ripple, mV (loop) | 10 in every sample | 2.71 to 18.26, 3 samples over |
+| Transient operating points (prbs7, save1010, loop) | 0 | 0, except save1010 sample 2, which does not run |
+| Receiver offset sigma at 1.08 V, mV (offset, 50 samples, schematic) | 10 | 4.91 |
+
+### The drawn core alone
+
+`signoff run signoff/txcore.toml` passes DRC, LVS and extraction and ends
+with SIGNOFF PASS. The core measures 5,439 um2 with 462 fF of extracted
+wiring, and the own rule deck (`make rules`) finds no LU.b or wide-metal
+spacing violation. Its near-end swing into the two pi lines
+(`txcore_swing`, extracted) reads:
+
+| Corner | typical | slow | fast | cold |
+|---|---|---|---|---|
+| Near-end swing, mV (limit 200 to 550) | 507 to 513 | 434 to 491 | 498 to 505 | 412 to 518 |
+
+![Drawn core](doc/txcore.png)
+
+The crossings of the supply, temperature and passive ranges are in
+`doc/notes/crossings.rst`, and the review findings with their covering runs
+in `doc/design_review.rst`. The PRBS7 record at 400 Mb/s (stretch row) reads
+0 errors at typical with the core extracted.
 
 ## Using the project
 
