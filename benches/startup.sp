@@ -14,7 +14,8 @@ vrx_a0 rx_a0 0 pwl(0 0 {first_on} 0 {first_on+ramp} {vdd})
 vtx_a0 tx_a0 0 pwl(0 0 {later_on} 0 {later_on+ramp} {vdd})
 vdrv_a0 drv_a0 0 pwl(0 0 {later_on} 0 {later_on+ramp} {vdd})
 rdata_a0 d_a0 0 50
-xa0 d_a0 tx_a0 np_a0 nn_a0 fp_a0 fn_a0 out_a0 drv_a0 tx_a0 rx_a0 0 link
+xtx_a0 d_a0 tx_a0 np_a0 nn_a0 drv_a0 tx_a0 0 txcore
+xfar_a0 np_a0 nn_a0 fp_a0 fn_a0 out_a0 rx_a0 0 far_end
 
 * case a1: vdd_rx first, data 1
 vrx_a1 rx_a1 0 pwl(0 0 {first_on} 0 {first_on+ramp} {vdd})
@@ -22,14 +23,16 @@ vtx_a1 tx_a1 0 pwl(0 0 {later_on} 0 {later_on+ramp} {vdd})
 vdrv_a1 drv_a1 0 pwl(0 0 {later_on} 0 {later_on+ramp} {vdd})
 edata_a1 dsrc_a1 0 tx_a1 0 1
 rdata_a1 dsrc_a1 d_a1 50
-xa1 d_a1 tx_a1 np_a1 nn_a1 fp_a1 fn_a1 out_a1 drv_a1 tx_a1 rx_a1 0 link
+xtx_a1 d_a1 tx_a1 np_a1 nn_a1 drv_a1 tx_a1 0 txcore
+xfar_a1 np_a1 nn_a1 fp_a1 fn_a1 out_a1 rx_a1 0 far_end
 
 * case b0: vdd_tx first, data 0
 vrx_b0 rx_b0 0 pwl(0 0 {later_on} 0 {later_on+ramp} {vdd})
 vtx_b0 tx_b0 0 pwl(0 0 {first_on} 0 {first_on+ramp} {vdd})
 vdrv_b0 drv_b0 0 pwl(0 0 {first_on} 0 {first_on+ramp} {vdd})
 rdata_b0 d_b0 0 50
-xb0 d_b0 tx_b0 np_b0 nn_b0 fp_b0 fn_b0 out_b0 drv_b0 tx_b0 rx_b0 0 link
+xtx_b0 d_b0 tx_b0 np_b0 nn_b0 drv_b0 tx_b0 0 txcore
+xfar_b0 np_b0 nn_b0 fp_b0 fn_b0 out_b0 rx_b0 0 far_end
 
 * case b1: vdd_tx first, data 1
 vrx_b1 rx_b1 0 pwl(0 0 {later_on} 0 {later_on+ramp} {vdd})
@@ -37,7 +40,8 @@ vtx_b1 tx_b1 0 pwl(0 0 {first_on} 0 {first_on+ramp} {vdd})
 vdrv_b1 drv_b1 0 pwl(0 0 {first_on} 0 {first_on+ramp} {vdd})
 edata_b1 dsrc_b1 0 tx_b1 0 1
 rdata_b1 dsrc_b1 d_b1 50
-xb1 d_b1 tx_b1 np_b1 nn_b1 fp_b1 fn_b1 out_b1 drv_b1 tx_b1 rx_b1 0 link
+xtx_b1 d_b1 tx_b1 np_b1 nn_b1 drv_b1 tx_b1 0 txcore
+xfar_b1 np_b1 nn_b1 fp_b1 fn_b1 out_b1 rx_b1 0 far_end
 
 .save v(supply) v(rx_a0) v(tx_a0) v(out_a0) i(vrx_a0)
 + v(rx_a1) v(tx_a1) v(out_a1) i(vrx_a1)

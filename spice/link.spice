@@ -1,6 +1,8 @@
-* SAGREL link with its test lines
+* SAGREL far end of the link with its test lines
 * The two pi lines stand for SoC wiring that the specification defines by
 * its capacitance and resistance, so they are ideal elements of the bench.
+* Benches place txcore beside this at the top of the deck, because inner
+* nets of the extracted core are named only for a core instance there.
 .subckt far_end near_p near_n far_p far_n rxout vdd_rx vss
 
 * line p, 1 pF - 500 ohm - 1 pF
@@ -21,10 +23,3 @@ xload load_y rxout vdd_rx vss sg13g2_inv_1
 cwire rxout vss 10f
 .ends far_end
 
-* Benches that probe inside the core place txcore and far_end themselves,
-* because inner nets of the extracted core are named only for a core
-* instance at the top of the deck.
-.subckt link d rc_en near_p near_n far_p far_n rxout vdd_drv vdd_tx vdd_rx vss
-xtx d rc_en near_p near_n vdd_drv vdd_tx vss txcore
-xfar near_p near_n far_p far_n rxout vdd_rx vss far_end
-.ends link
