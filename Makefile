@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TXCORE_LEAVES := pulse_gen driver sense_inv pass_gate
 
 .PHONY: all deps netlists layout png rules link test tcltest signoff clean crossings
-.PHONY: prbs7 save1010 offset startup loop prbs7_400 rx
+.PHONY: prbs7 save1010 offset startup loop prbs7_400 rx selftest flow
 
 all: netlists layout
 
@@ -60,6 +60,13 @@ link: deps netlists layout
 
 tcltest:
 	tclsh tests/all.tcl
+
+# self-test logic benches in Icarus, and the logic through the OpenROAD flow
+selftest:
+	tclsh scripts/selftest.tcl
+
+flow:
+	tclsh flow/run_flow.tcl
 
 # each block's shortest bench once at the crossings, outside CI
 CROSSINGS := cold,ff_low_hot,fast,ss_high_hot,ss_bcs,ff_wcs
