@@ -69,6 +69,10 @@ test flow-1.10 {a negative slack reads with its sign} -body {
     format %.3f [flow::slack "setup_slack = -0.042\n" setup_slack]
 } -result {-0.042}
 
+test flow-1.11 {a report timed without derate reads 0} -body {
+    format %.3f [dict get [flow::corner_figures [case_text timing_no_derate.txt]] derate]
+} -result {0.000}
+
 test flow-2.1 {a derate of 5% reads 5} -body {
     format %.3f [flow::derate 2.0 1.0 2.1 0.95]
 } -result {5.000}
