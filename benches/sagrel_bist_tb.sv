@@ -75,7 +75,7 @@ module sagrel_bist_tb;
         .charge_pc(charge_pc)
     );
 
-    // The cold corner with the core extracted, 4.9 ns from d to rxout
+    // Delay of the cold corner with the core extracted, 4.9 ns from d to rxout
     sagrel_link_model #(
         .far_delay_ns(2.80),
         .rx_delay_ns(2.08)
