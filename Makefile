@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TXCORE_LEAVES := pulse_gen driver sense_inv pass_gate
 
 .PHONY: all deps netlists layout png rules link test tcltest signoff clean crossings
-.PHONY: prbs7 save1010 offset startup loop prbs7_400 rx
+.PHONY: prbs7 save1010 offset startup loop prbs7_400 rx model
 
 all: netlists layout
 
@@ -52,7 +52,7 @@ rules: layout
 	tclsh layout/check_rules.tcl build/layout/txcore.gds
 
 # one bench at one corner
-prbs7 save1010 offset startup loop prbs7_400 rx: netlists layout
+prbs7 save1010 offset startup loop prbs7_400 rx model: netlists layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 link: deps netlists layout
