@@ -11,7 +11,7 @@ Cause
 
 Every grid point evaluated four exponentials, the charge and the
 comparator, 32 million times over the record. The comparator needed the fine
-grid, because a coarse one moves the crossing.
+grid, because it interpolated the crossing between grid points.
 
 Fix
 ---
