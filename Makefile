@@ -11,7 +11,7 @@ TXCORE_LEAVES := pulse_gen driver sense_inv pass_gate
 
 .PHONY: all deps netlists layout png rules link test tcltest signoff clean crossings
 .PHONY: plots plot-runs plot-draw
-.PHONY: prbs7 save1010 offset startup loop prbs7_400 rx selftest flow
+.PHONY: prbs7 save1010 offset startup loop prbs7_400 rx model selftest flow
 
 all: netlists layout
 
@@ -53,7 +53,7 @@ rules: layout
 	tclsh layout/check_rules.tcl build/layout/txcore.gds
 
 # one bench at one corner
-prbs7 save1010 offset startup loop prbs7_400 rx: netlists layout
+prbs7 save1010 offset startup loop prbs7_400 rx model: netlists layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 link: deps netlists layout
