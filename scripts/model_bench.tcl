@@ -14,7 +14,7 @@ namespace eval bench {
     variable replay_from 15e-9
     variable replay_to 65e-9
     variable replay_step 20e-12
-    variable stops {driver 65e-9 rx 50e-9 prbs7 684e-9}
+    variable stops {driver 65e-9 rx 50e-9 prbs7 684e-9 save1010 120e-9}
     variable running [dict create]
 }
 
@@ -185,12 +185,13 @@ proc bench::main {} {
     cd [dict get $settings SIGNOFF_DIR]
     say "corner [dict get $settings SIGNOFF_CORNER] at [dict get $settings SIGNOFF_VDD] V in [pwd]"
     write_spiceinit . [dict get $settings PDK_ROOT]
-    foreach name {driver rx prbs7} {
+    foreach name {driver rx prbs7 save1010} {
         write_deck [file join $root benches model $name.sp] $name.sp $settings
     }
 
-    # run the transistor link beside the block runs
+    # run the transistor links beside the block runs
     set link_run [start_spice prbs7]
+    set pattern_run [start_spice save1010]
 
     # fit the driver core with its lines
     set driver_wave [finish_spice [start_spice driver] driver]
@@ -252,8 +253,12 @@ proc bench::main {} {
     if {[llength [dict get $link missing]] > 0 || [llength [dict get $link late]] > 0} {
         linkmeas::fail "the transistor link misses or delays a transition by a bit or more, so its charge is not compared"
     }
+    # measure the transistor links on 1010 as the save1010 bench does, over
+    # 20 bits after a 4-bit warm-up
+    set pattern [modelfit::pattern_charges [finish_spice $pattern_run save1010] 20e-9 120e-9 20]
+
     set fallbacks 0
-    foreach name {driver rx prbs7} {
+    foreach name {driver rx prbs7 save1010} {
         incr fallbacks [op_fallbacks $name]
     }
 
@@ -269,7 +274,10 @@ proc bench::main {} {
     figure model_q_on_pc [dict get $on charge_pc]
     figure model_q_off_pc [dict get $off charge_pc]
     figure model_saving_pct [modelfit::saving [dict get $on charge_pc] [dict get $off charge_pc]]
-    say "model_saving_pct is the saving of the model on 1010, which the transistors give as save1010.saving_pct"
+    figure transistor_q_on_pc [dict get $pattern on]
+    figure transistor_q_off_pc [dict get $pattern off]
+    figure transistor_saving_pct [modelfit::saving [dict get $pattern on] [dict get $pattern off]]
+    say "model_saving_pct and transistor_saving_pct are the saving of recycling on 1010, of the model and of the transistor links"
     count op_fallbacks $fallbacks
 }
 

@@ -309,6 +309,21 @@ proc modelfit::charge_error {model transistor} {
     return [expr {100.0 * abs($model - $transistor) / $transistor}]
 }
 
+# Charge per bit of the links with and without recycling over a stretch of a
+# record, in pC
+proc modelfit::pattern_charges {wave from to bits} {
+    set times [linkmeas::column $wave time]
+    if {[lindex $times end] < $to} {
+        linkmeas::fail "the pattern record ends before [linkmeas::ns $to] ns"
+    }
+    set charges [dict create]
+    foreach link {on off} {
+        set charge [linkmeas::integral $times [linkmeas::column $wave i_$link] $from $to]
+        dict set charges $link [expr {$charge * 1e12 / $bits}]
+    }
+    return $charges
+}
+
 # Saving of recycling against the same circuit without it, %
 proc modelfit::saving {on off} {
     if {!($off > 0)} {

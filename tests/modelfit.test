@@ -477,6 +477,38 @@ test compare-9.6 {no charge without recycling fails} -body {
     modelfit::saving 0.8 0.0
 } -returnCodes error -result {the charge per bit without recycling is not positive}
 
+# transistor 1010 charges
+test pattern-9.7 {charge per bit of each link on 1010} -body {
+    set times [grid 120e-9]
+    set on {}
+    set off {}
+    foreach time $times {
+        lappend on [expr {$time < 20e-9 ? 1e-3 : 0.8e-3}]
+        lappend off 1.0e-3
+    }
+    set charges [modelfit::pattern_charges [wave [dict create time $times i_on $on i_off $off]] 20e-9 120e-9 20]
+    list [near [dict get $charges on] 4.0 1e-6] [near [dict get $charges off] 5.0 1e-6] \
+        [near [modelfit::saving [dict get $charges on] [dict get $charges off]] 20.0 1e-4]
+} -result {1 1 1}
+
+test pattern-9.8 {links swapped give a negative saving} -body {
+    set times [grid 120e-9]
+    set charges [modelfit::pattern_charges [wave [dict create time $times \
+        i_on [lrepeat [llength $times] 1.0e-3] i_off [lrepeat [llength $times] 0.8e-3]]] 20e-9 120e-9 20]
+    expr {[modelfit::saving [dict get $charges on] [dict get $charges off]] < 0}
+} -result 1
+
+test pattern-9.9 {a record without the link off fails} -body {
+    set times [grid 120e-9]
+    modelfit::pattern_charges [wave [dict create time $times i_on [lrepeat [llength $times] 1e-3]]] 20e-9 120e-9 20
+} -returnCodes error -match glob -result {*has no column i_off}
+
+test pattern-9.10 {a record cut short fails} -body {
+    set times [grid 100e-9]
+    modelfit::pattern_charges [wave [dict create time $times \
+        i_on [lrepeat [llength $times] 1e-3] i_off [lrepeat [llength $times] 1e-3]]] 20e-9 120e-9 20
+} -returnCodes error -result {the pattern record ends before 120 ns}
+
 # bench helpers
 test bench-10.1 {a deck is completed after its title} -body {
     set template [file join $scratch template.sp]
