@@ -69,8 +69,13 @@ blocks whose scheme changed afterwards.
      - serious
      - The checker refuses the all-zero seed, locks after 32 matches,
        re-seeds while unlocked and counts only while locked.
-     - Not covered yet. The self-test logic is not built, and the case stays
-       on the pending list.
+     - ``selftest`` (``benches/sagrel_bist_tb.sv`` around the real-number
+       model): rxout stuck at 0, stuck at 1 and inverted each read 255 and
+       never lock, 100 garbage bits before enable then PRBS7 lock with a
+       count of 0, an inject before lock is not counted, one inject counts
+       exactly 1 and 300 injects give 255. The planted fault
+       ``bist_zero_seed.patch`` (all-zero seed accepted) is caught by the
+       stuck-at-0 case.
    * - 7
      - With the transmitter unpowered both lines sit at 0 V, and no supply
        order was named for start-up.
@@ -98,8 +103,9 @@ blocks whose scheme changed afterwards.
        compared bits.
      - minor
      - 1,010 periods, counting compared bits only.
-     - Not covered yet. The model is not built, and the case stays on the
-       pending list.
+     - ``model`` at every corner prints ``long_bits``, 128,262 compared bits
+       from 1,010 periods once the 7 seed bits and 1 bit of capture latency
+       are dropped.
    * - 11
      - The self-test ignores every error before lock, so a part whose
        receiver starts 20 us late locks after about 4,000 wrong bits and
@@ -107,8 +113,9 @@ blocks whose scheme changed afterwards.
      - serious
      - The error count saturates when locked is not reached within 64 bits
        of enable, and the self-checking testbench gets a late-lock case.
-     - Not covered yet. The rule is part of the self-test logic's entry on
-       the pending list.
+     - ``selftest``: a receiver that starts 20 us late (4,000 bits) reads 255
+       within 64 bits of enable and keeps 255 once it locks, and a good link
+       at the cold corner's delay locks and counts one inject as 1.
    * - 12
      - With only leakage on the held line, the line never droops to the trip
        point during the hold, so the loop never acts and a loop that
@@ -167,9 +174,11 @@ blocks whose scheme changed afterwards.
        then starts the transient from a transient operating point without an
        error.
      - serious
-     - Not fixed in the hold path. Every sample at typical converges, but
-       samples 1 and 5 of the loop testbench at cold with 10 samples fail
-       gmin and source stepping.
+     - Not fixed in the hold path. A 1 pS shunt on every node (``rshunt``
+       in the sign-off options) lets gmin stepping converge, so sample 2 of
+       ``save1010`` at typical now runs. Samples 5 and 7 of the loop
+       testbench at cold with 10 samples still fall back to a transient
+       operating point.
      - ``scripts/check_op.tcl`` counts transient operating points in each
        run's log (tcltest cases ``op-1.1`` to ``op-1.9``), and the project
        rows ``prbs7_op``, ``save1010_op`` and ``loop_op`` hold the count to 0
