@@ -15,6 +15,12 @@ levels. Two PMOS source followers lift its inputs to about half the supply,
 and a MIM capacitor across each follower carries the edges. The figure that
 matters is supply charge per bit.
 
+A real-number SystemVerilog model of driver, lines and receiver
+(`model/sagrel_link_model.sv`) carries long PRBS7 records, and a PRBS7
+loopback self-test (`rtl/sagrel_bist.sv`) screens each part on a tester. The
+datasheet, with the tester procedure and the main curves, is
+[doc/datasheet.rst](doc/datasheet.rst).
+
 ```
             +------------------------------ txcore (drawn) -------------------------------+
  d  ------->| rhigh/MIM delay -> dd_del, dd_del_b;  window = AOI22(d, dd_b, dd_del, ...)   |
@@ -73,10 +79,46 @@ only and the charge row at typical only.
 | Figure (testbench) | Limit | Result, extracted, 10 samples at typical |
 |---|---|---|
 | PRBS7 errors (prbs7) | 0 in every sample | 0 in every sample |
-| Saving on 1010, % (save1010) | 20 in every sample | 21.07 to 23.19 in 9 samples; sample 2 has no operating point |
+| Saving on 1010, % (save1010) | 20 in every sample | 21.06 to 23.19 (`signoff sim signoff/sagrel.toml save1010 --corner typical --samples 10`, with the 1 pS node shunt) |
 | Far-end ripple, mV (loop) | 10 in every sample | 2.71 to 18.26, 3 samples over |
-| Transient operating points (prbs7, save1010, loop) | 0 | 0, except save1010 sample 2, which does not run |
+| Transient operating points (prbs7, save1010, loop) | 0 | 0 (save1010 from the run above) |
 | Receiver offset sigma at 1.08 V, mV (offset, 50 samples, schematic) | 10 | 4.91 |
+
+The extracted columns and the PRBS7 and ripple figures under mismatch come
+from the run before a 1 pS shunt on every node was added to the simulator
+options (note on the operating point of a held-high line). With the shunt,
+`save1010` at typical reads the same 21.85% and `loop` at cold reads 9.90 mV.
+
+### Model
+
+The model bench fits the real-number model to block runs of the extracted
+core and the receiver at each corner, then runs the transistor link and the
+model on the same records (`signoff sim signoff/sagrel.toml model --corner C
+--samples 0`).
+
+| Figure (model bench) | Limit | typical | slow | fast | cold |
+|---|---|---|---|---|---|
+| Charge per bit, transistors and model, pC | | 0.609, 0.628 | 0.522, 0.511 | 0.726, 0.749 | 0.490, 0.492 |
+| Model against transistors, % | 10 | 3.20 | 2.09 | 3.07 | 0.35 |
+| Model errors in 1,010 PRBS7 periods | 0 | 0 | 0 | 0 | 0 |
+| Compared bits of the long record | at least 127,000 | 128,262 | 128,262 | 128,262 | 128,262 |
+| Saving on 1010, transistors and model, % | | 21.85, 21.27 | 18.05, 23.11 | 15.03, 16.38 | 22.20, 23.64 |
+| Far-end swing, delay and rise time, mV and ns | | 513, 1.81, 2.36 | 492, 2.63, 4.01 | 502, 1.29, 1.49 | 518, 2.82, 5.23 |
+| Receiver delay, ns | | 0.62 | 1.04 | 0.40 | 2.07 |
+
+### Self-test logic
+
+`signoff sim signoff/sagrel.toml selftest` runs the self-checking testbench
+around the model in Icarus (38,189 comparisons, 0 failures) and the reset
+test (0 unknown outputs). `signoff sim signoff/sagrel.toml flow` takes the
+logic through the stock OpenROAD flow for SG13G2 and times it after routing
+at 200 MHz with a 5% derate, early and late:
+
+| Figure (flow) | Limit | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|---|
+| Setup slack, ns | 0 | 0.188 | 0.657 |
+| Hold slack, ns | 0 | 0.270 | 0.115 |
+| Detailed-route violations | 0 | 0 | |
 
 ### The drawn core alone
 
@@ -100,9 +142,11 @@ in `doc/design_review.rst`. The PRBS7 record at 400 Mb/s (stretch row) reads
 ## Using the project
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
-xschem, ngspice, Magic, netgen, KLayout, tclsh 8.6 with tcltest and tcllib,
+xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh 8.6 with tcltest and tcllib,
 GNU make, and `signoff`, the sign-off command that judges every row of the
-specification. Only a run whose last line reads SIGNOFF PASS is signed off.
+specification. `make plots` also needs gnuplot, which it installs from
+Debian's `gnuplot-nox` package. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every check that failed is on the list of open items
 in `signoff/pending`.
 
@@ -129,7 +173,10 @@ prints the open items and its own time, and ends with a line of the form
 | `make rules` | runs the own rule deck (LU.b and the wide-metal spacing rules) on the drawn core |
 | `make png` | draws `doc/txcore.png` from the layout with KLayout |
 | `make link` | runs the PRBS7 link at 200 Mb/s at the typical corner and prints its figures |
-| `make prbs7`, `save1010`, `offset`, `startup`, `loop`, `prbs7_400`, `rx` | runs one testbench at one corner without mismatch (`CORNER=slow`, default `typical`) |
+| `make prbs7`, `save1010`, `offset`, `startup`, `loop`, `prbs7_400`, `rx`, `model` | runs one testbench at one corner without mismatch (`CORNER=slow`, default `typical`) |
+| `make selftest` | runs the self-checking testbench and the reset test of the self-test logic in Icarus |
+| `make flow` | takes the self-test logic through the OpenROAD flow and prints its slacks and violations |
+| `make plots` | runs the benches behind the datasheet's curves and draws them into `doc/`, outside CI |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (`crossings/sagrel-crossings.toml`) |
 | `make tcltest` | runs the tcltests of the scripts and of the rule deck |
 | `make test` | runs the tcltests, the rule deck and `signoff run` on each configuration |
@@ -141,9 +188,12 @@ prints the open items and its own time, and ends with a line of the form
 | `cells/` | xschem leaf cells: pulse_gen, driver, sense_inv, pass_gate, rx |
 | `spice/` | hand-written levels above the leaves: txcore, and the far end of the link with its test lines |
 | `layout/` | the Magic script that draws txcore, and the own KLayout rule deck |
-| `benches/` | ngspice testbenches and the generated PRBS7 stimulus |
+| `benches/` | ngspice testbenches, the model bench's decks, the SystemVerilog testbenches of the self-test and the generated PRBS7 stimulus |
+| `model/` | the real-number link model |
+| `rtl/` | the self-test logic |
+| `flow/` | the script that takes the self-test logic through the OpenROAD flow |
 | `scripts/` | Tcl stimulus generator and measurements |
 | `tests/` | tcltests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the link and of the drawn core, the copy of the locked limits and the open items |
 | `crossings/` | the configuration of the crossing corners, used only by `make crossings` |
-| `doc/` | the design review table, the picture of the core and notes on design failures |
+| `doc/` | the datasheet with its curves (`doc/plots/` draws them), the design review table and notes on design failures |
