@@ -114,7 +114,7 @@ wcs passives).
      - 3.20
      - 2.09
      - 3.07
-     - 0.35
+     - 0.36
    * - Far-end swing, mV (prbs7; model swing)
      - 200 to 550
      - 445 to 460, 503 to 520, 513

@@ -99,7 +99,7 @@ model on the same records (`signoff sim signoff/sagrel.toml model --corner C
 | Figure (model bench) | Limit | typical | slow | fast | cold |
 |---|---|---|---|---|---|
 | Charge per bit, transistors and model, pC | | 0.609, 0.628 | 0.522, 0.511 | 0.726, 0.749 | 0.490, 0.492 |
-| Model against transistors, % | 10 | 3.20 | 2.09 | 3.07 | 0.35 |
+| Model against transistors, % | 10 | 3.20 | 2.09 | 3.07 | 0.36 |
 | Model errors in 1,010 PRBS7 periods | 0 | 0 | 0 | 0 | 0 |
 | Compared bits of the long record | at least 127,000 | 128,262 | 128,262 | 128,262 | 128,262 |
 | Saving on 1010, transistors and model, % | | 21.85, 21.27 | 18.05, 23.11 | 15.03, 16.38 | 22.20, 23.64 |
