@@ -86,7 +86,9 @@ folder and completes each deck of ``benches/model`` with the corner's header,
 the cells of the bench and the kit's standard cells. It runs, in order:
 
 1. ``prbs7.sp``, the whole link on the PRBS7 record at 200 Mb/s, as the prbs7
-   testbench builds it, in the background.
+   testbench builds it, and ``save1010.sp``, two links on 1010 with
+   recycling on and off, as the save1010 testbench builds them, both in the
+   background.
 2. ``driver.sp``, two links (``rc_en`` high and low) with the far end and the
    receiver on their lines, and d edges at 5, 25 and 45 ns. The first edge
    starts from the operating point and is not measured.
@@ -102,20 +104,20 @@ rxout at edge k + 1. The long record drops its first 8 bits (the 7 that seed
 the self-test checker and 1 bit of capture latency), so it compares 128,262
 bits.
 
-====================  ==========================================================
-Figure                Definition
-====================  ==========================================================
-charge_error_pct      model against transistors, charge per bit on PRBS7, %
-transistor_charge_pc  charge per bit of the transistor link (pC)
-model_charge_pc       charge per bit of the model on the same bits (pC)
-long_errors           model errors over 1,010 periods
-long_bits             bits compared in the long record
-model_saving_pct      saving of recycling in the model on 1010 (the transistor
-                      figure is ``save1010.saving_pct``)
-q_transition_pc       model charge per settled transition, recycling off (pC)
-q_transition_rc_pc    the same with recycling on (pC)
-op_fallbacks          transient operating points in the three ngspice runs
-====================  ==========================================================
+=====================  ==========================================================
+Figure                 Definition
+=====================  ==========================================================
+charge_error_pct       model against transistors, charge per bit on PRBS7, %
+transistor_charge_pc   charge per bit of the transistor link (pC)
+model_charge_pc        charge per bit of the model on the same bits (pC)
+long_errors            model errors over 1,010 periods
+long_bits              bits compared in the long record
+model_saving_pct       saving of recycling in the model on 1010
+transistor_saving_pct  saving of recycling of the transistor links on 1010
+q_transition_pc        model charge per settled transition, recycling off (pC)
+q_transition_rc_pc     the same with recycling on (pC)
+op_fallbacks           transient operating points in the four ngspice runs
+=====================  ==========================================================
 
 The bench also prints every parameter (``swing_mv``, ``rise_ns`` for the far
 end, ``rx_delay_ns`` and the others). It exits non-zero, and stops any
@@ -127,8 +129,8 @@ far-end crossing, or a record is garbled or short. The tcltest cases are in
 Results
 -------
 
-From ``signoff sim signoff/sagrel.toml model --corner NAME --samples 0 -j 2``
-with the core extracted and the receiver from its schematic. The charge rows
+From ``signoff sim signoff/sagrel.toml model --corner NAME --samples 0``,
+with the 1 pS node shunt in the options, the core extracted and the receiver from its schematic. The charge rows
 compare the model with the transistor link of the same run.
 
 =============================  ========  ========  ========  ========
@@ -136,10 +138,11 @@ Figure                         typical   slow      fast      cold
 =============================  ========  ========  ========  ========
 Transistor charge per bit, pC  0.6090    0.5219    0.7265    0.4901
 Model charge per bit, pC       0.6285    0.5110    0.7487    0.4918
-charge_error_pct (limit 10)    3.20      2.09      3.07      0.35
+charge_error_pct (limit 10)    3.20      2.09      3.07      0.36
 long_errors (limit 0)          0         0         0         0
 long_bits (at least 127,000)   128,262   128,262   128,262   128,262
 Model saving on 1010, %        21.27     23.11     16.38     23.64
+Transistor saving on 1010, %   21.85     18.05     15.03     22.20
 swing_mv                       512.7     492.0     502.4     518.1
 far_delay_ns                   1.81      2.63      1.29      2.82
 rise_ns (far end)              2.36      4.01      1.49      5.23
@@ -150,10 +153,13 @@ q_transition_rc_pc             1.127     0.973     1.255     0.987
 static_ua                      12.6      8.0       23.2      6.6
 =============================  ========  ========  ========  ========
 
-Each corner takes about 2 min 15 s on two cores. The model's saving on 1010
-is a model figure. ``signoff run signoff/sagrel.toml`` reads 18.05% for
-``save1010`` at slow with the core extracted, so the model overstates the
-saving there by 5 points, although its PRBS7 charge agrees within 2.1%.
+Each corner takes about 2 min 15 s on two cores. The transistor saving comes
+from the bench's own 1010 run of two links, recycling on and off, measured
+over the same 20 bits as ``save1010``, and it reads the same figures. At slow
+the model overstates the saving by 5 points, although its PRBS7 charge agrees
+within 2.1%. There its charge with recycling on is 0.940 pC per bit against
+1.000 pC for the transistors, while the charge with recycling off agrees
+within 0.3% (1.223 against 1.220 pC).
 
 At cold the far-end delay and the receiver delay add up to 4.89 ns, so a
 settled edge reaches rxout only about 0.06 ns before the capture edge. The
