@@ -76,13 +76,12 @@ columns come from the project's ngspice testbenches, the extracted columns
 with the drawn core extracted (capacitance only) and the receiver from its
 schematic. The schematic columns come from ``signoff sim
 signoff/sagrel.toml prbs7 save1010 loop startup rx --corner
-typical,slow,fast,cold --samples 0 --schematic``. The extracted columns come
-from ``signoff run signoff/sagrel.toml`` before the 1 pS node shunt was added
-to the simulator options. With the shunt, ``save1010`` at typical reads the
-same 21.85% and ``loop`` at cold reads 9.90 mV. The model column comes from
-``signoff sim signoff/sagrel.toml model --corner C --samples 0``, which
-fits the real-number model to block runs of the extracted core and the
-receiver at that corner and runs it on the same records.
+typical,slow,fast,cold --samples 0 --schematic``, made before a 1 pS shunt
+from every node to ground was added to the simulator options. The extracted
+and model columns come from ``signoff run signoff/sagrel.toml``, with the
+shunt. Its model bench fits the real-number model to block runs of the
+extracted core and the receiver at each corner and runs it on the same
+records.
 
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs
 passives), fast (ff, 1.32 V, 0 C, bcs passives) and cold (ss, 1.08 V, 0 C,
@@ -141,10 +140,10 @@ wcs passives).
      - 0 in 128,262 bits
    * - Far-end ripple of a held line, mV (loop)
      - 10
-     - 2.89, 3.42
-     - 4.70, 10.33
+     - 2.89, 3.50
+     - 4.70, 10.36
      - 13.47, 3.38
-     - 11.50, 9.75
+     - 11.50, 9.90
    * - Receiver start-up, ns (startup)
      - 500
      - 29.2, 29.0
@@ -193,14 +192,13 @@ Figure (testbench)                          Limit                 Result
 ==========================================  ====================  ===============================
 PRBS7 errors (prbs7)                        0 in every sample     0 in every sample
 Saving on 1010, % (save1010)                20 in every sample    21.06 to 23.19
-Far-end ripple, mV (loop)                   10 in every sample    2.71 to 18.26, 3 samples over
+Far-end ripple, mV (loop)                   10 in every sample    2.80 to 18.25, 3 samples over
 Receiver offset sigma at 1.08 V, mV         10                    4.91 (50 samples, schematic)
 ==========================================  ====================  ===============================
 
-The PRBS7 and ripple figures come from ``signoff run signoff/sagrel.toml``,
-the saving from ``signoff sim signoff/sagrel.toml save1010 --corner typical
---samples 10`` with the 1 pS node shunt, and the offset from the ``offset``
-testbench with 50 samples at 1.08 V. The offset has a systematic part of
+The PRBS7, saving and ripple figures come from ``signoff run
+signoff/sagrel.toml``, and the offset from the ``offset`` testbench in the
+same run, with 50 samples at 1.08 V. The offset has a systematic part of
 -4.3 mV without mismatch, and the 50 samples spread from -16.0 to 4.9 mV.
 
 .. image:: offset_histogram.png
@@ -321,8 +319,8 @@ items of the sign-off (``signoff/pending``):
 - The delay at slow is 3.71 ns with the core extracted, against 2.0 ns. The
   share window takes about 1 ns there and the receiver 0.76 ns, so the stage
   budget cannot be met without losing the typical saving.
-- A held line at slow ripples by 10.33 mV against 10 mV with the core
-  extracted, and by up to 18.26 mV in the ten mismatch samples at typical,
+- A held line at slow ripples by 10.36 mV against 10 mV with the core
+  extracted, and by up to 18.25 mV in the ten mismatch samples at typical,
   because the held level rests on a small matched pair in the hold path.
 - At cold, rxout settles only 0.13 ns before the capture edge with the core
   extracted, so the timing margin at 1.08 V and 0 C is small.

@@ -59,7 +59,7 @@ defines them.
 | Saving of recycling, 1010, % (save1010) | 20 at typical, 12 | 23.87 | 21.85 | 26.97 | 18.05 | 16.75 | 15.03 | 26.96 | 22.20 |
 | Pass gate on while a pull-up conducts, ps per bit (save1010) | 0, project row | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | Share window, ps (save1010) |  | 593 | 858 | 820 | 1217 | 405 | 576 | 994 | 1448 |
-| Far-end ripple after cut-off, mV (loop) | 10 | 2.89 | 3.42 | 4.70 | 10.33 | 13.47 | 3.38 | 11.50 | 9.75 |
+| Far-end ripple after cut-off, mV (loop) | 10 | 2.89 | 3.50 | 4.70 | 10.36 | 13.47 | 3.38 | 11.50 | 9.90 |
 | Receiver start-up, ns (startup) | 500 | 29.2 | 29.0 | 59.1 | 58.5 | 14.5 | 14.9 | 154.8 | 154.3 |
 | Receiver current, mean and worse state, uA (rx) | 40, project rows | 9.0, 11.2 | 9.0, 11.2 | 3.9, 4.7 | 3.9, 4.7 | 21.1, 30.7 | 21.1, 30.7 | 4.1, 4.3 | 4.1, 4.3 |
 | Receiver delay, ns (rx) |  | 0.49 | 0.49 | 0.76 | 0.76 | 0.39 | 0.39 | 1.43 | 1.43 |
@@ -68,7 +68,7 @@ defines them.
 
 Figures that miss a limit are listed in `signoff/pending` with their reason.
 With the core extracted, the delay at slow reads 3.71 ns against 2.0 ns and
-the ripple at slow 10.33 mV against 10 mV. Every other binding row is met at
+the ripple at slow 10.36 mV against 10 mV. Every other binding row is met at
 every corner. At typical, recycling saves 21.85% of the supply charge of the
 same circuit with `rc_en` low, and the saving is lowest at fast (15.03%),
 where the receiver's current is largest. The delay row is judged at slow
@@ -79,15 +79,14 @@ only and the charge row at typical only.
 | Figure (testbench) | Limit | Result, extracted, 10 samples at typical |
 |---|---|---|
 | PRBS7 errors (prbs7) | 0 in every sample | 0 in every sample |
-| Saving on 1010, % (save1010) | 20 in every sample | 21.06 to 23.19 (`signoff sim signoff/sagrel.toml save1010 --corner typical --samples 10`, with the 1 pS node shunt) |
-| Far-end ripple, mV (loop) | 10 in every sample | 2.71 to 18.26, 3 samples over |
-| Transient operating points (prbs7, save1010, loop) | 0 | 0 (save1010 from the run above) |
+| Saving on 1010, % (save1010) | 20 in every sample | 21.06 to 23.19 |
+| Far-end ripple, mV (loop) | 10 in every sample | 2.80 to 18.25, 3 samples over |
+| Transient operating points (prbs7, save1010, loop) | 0 | 0 in every sample |
 | Receiver offset sigma at 1.08 V, mV (offset, 50 samples, schematic) | 10 | 4.91 |
 
-The extracted columns and the PRBS7 and ripple figures under mismatch come
-from the run before a 1 pS shunt on every node was added to the simulator
-options (note on the operating point of a held-high line). With the shunt,
-`save1010` at typical reads the same 21.85% and `loop` at cold reads 9.90 mV.
+Every simulation puts a 1 pS shunt from each node to ground (note on the
+operating point of a held-high line). The schematic columns were run before
+the shunt was added, and every other figure here comes from runs with it.
 
 ### Model
 
