@@ -36,7 +36,7 @@ proc bench::count {name value} {
 # Read the settings that signoff gives a command bench
 proc bench::settings {} {
     set result [dict create]
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD PDK_ROOT} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SPICE_USERINIT_DIR PDK_ROOT} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             linkmeas::fail "$name is not set"
         }
@@ -47,28 +47,17 @@ proc bench::settings {} {
             linkmeas::fail "$name [dict get $result $name] does not exist"
         }
     }
+
+    # The kit's compact models load from signoff's own .spiceinit
+    set spiceinit [file join [dict get $result SPICE_USERINIT_DIR] .spiceinit]
+    if {![file isfile $spiceinit]} {
+        linkmeas::fail "signoff's $spiceinit does not exist"
+    }
     return $result
 }
 
-# Load the kit's compact models in every ngspice run of the folder
-proc bench::write_spiceinit {folder pdk_root} {
-    set osdi [file join $pdk_root ihp-sg13g2 libs.tech ngspice osdi]
-    set out [open [file join $folder .spiceinit] w]
-    puts $out "set num_threads=1"
-    puts $out "set ng_nomodcheck"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        set path [file join $osdi $model.osdi]
-        if {![file isfile $path]} {
-            close $out
-            linkmeas::fail "the kit has no $path"
-        }
-        puts $out "osdi '$path'"
-    }
-    close $out
-}
-
-# Complete a deck template with the corner's header, the cells and the
-# kit's standard cells, after its title line
+# Complete a deck template with the corner's header (models, options and
+# seed), the cells and the kit's standard cells, after its title line
 proc bench::write_deck {template target settings} {
     global root
     set lines [split [linkmeas::read_text $template "deck template"] \n]
@@ -82,7 +71,6 @@ proc bench::write_deck {template target settings} {
     puts $out ".include [dict get $settings SIGNOFF_HEADER]"
     puts $out ".include [dict get $settings SIGNOFF_NETLIST]"
     puts $out ".include $stdcell"
-    puts $out ".options method=gear reltol=1e-4"
     puts $out $body
     close $out
     return $target
@@ -184,7 +172,6 @@ proc bench::main {} {
     set settings [settings]
     cd [dict get $settings SIGNOFF_DIR]
     say "corner [dict get $settings SIGNOFF_CORNER] at [dict get $settings SIGNOFF_VDD] V in [pwd]"
-    write_spiceinit . [dict get $settings PDK_ROOT]
     foreach name {driver rx prbs7 save1010} {
         write_deck [file join $root benches model $name.sp] $name.sp $settings
     }

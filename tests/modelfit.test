@@ -518,8 +518,8 @@ test bench-10.1 {a deck is completed after its title} -body {
     set settings [dict create SIGNOFF_HEADER h.spice SIGNOFF_NETLIST c.spice PDK_ROOT $pdk_root]
     set lines [split [linkmeas::read_text [bench::write_deck $template [file join $scratch deck.sp] $settings] deck] \n]
     list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [string match *sg13g2_stdcell.spice [lindex $lines 3]] \
-        [lindex $lines 4] [lindex $lines 5]
-} -result [list TITLE {.include h.spice} {.include c.spice} 1 {.options method=gear reltol=1e-4} ".include $root/spice/link.spice"]
+        [lindex $lines 4]
+} -result [list TITLE {.include h.spice} {.include c.spice} 1 ".include $root/spice/link.spice"]
 
 test bench-10.2 {bits are written one period a line} -body {
     set path [bench::write_bits [file join $scratch two.bits] [concat [prbs7::period] [prbs7::period]] "two periods"]
@@ -533,9 +533,20 @@ test bench-10.3 {the bench without its settings fails} -body {
 
 test bench-10.4 {a missing netlist fails} -body {
     set code [catch {exec env SIGNOFF_DIR=$scratch SIGNOFF_HEADER=$cases/none.spice SIGNOFF_NETLIST=$cases/none.spice \
-        SIGNOFF_CORNER=typical SIGNOFF_VDD=1.2 PDK_ROOT=$pdk_root \
+        SIGNOFF_CORNER=typical SIGNOFF_VDD=1.2 SPICE_USERINIT_DIR=$scratch PDK_ROOT=$pdk_root \
         [info nameofexecutable] [file join $root scripts model_bench.tcl] 2>@1} output]
     list $code [string match {*SIGNOFF_HEADER * does not exist*} $output]
+} -result {1 1}
+
+test bench-10.5 {a run folder without signoff's spiceinit fails} -body {
+    foreach name {header.spice cells.spice} {
+        close [open [file join $scratch $name] w]
+    }
+    set code [catch {exec env SIGNOFF_DIR=$scratch SIGNOFF_HEADER=$scratch/header.spice \
+        SIGNOFF_NETLIST=$scratch/cells.spice SIGNOFF_CORNER=typical SIGNOFF_VDD=1.2 \
+        SPICE_USERINIT_DIR=$scratch/nothing PDK_ROOT=$pdk_root \
+        [info nameofexecutable] [file join $root scripts model_bench.tcl] 2>@1} output]
+    list $code [string match {*nothing/.spiceinit does not exist*} $output]
 } -result {1 1}
 
 # the model itself
