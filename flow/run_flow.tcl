@@ -13,6 +13,8 @@ namespace eval flow {
     }
 }
 
+source [file join $flow::root scripts linkmeas.tcl]
+
 proc flow::fail {message} {
     return -code error -errorcode {FLOW} $message
 }
@@ -23,15 +25,6 @@ proc flow::write_text {path text} {
     close $handle
 }
 
-proc flow::read_text {path what} {
-    if {![file isfile $path]} {
-        fail "$what $path does not exist"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # Run folder inputs
 
@@ -213,14 +206,14 @@ proc flow::corner_figures {text} {
 # Count the violations that detailed routing left, from its report and
 # its log, which must agree
 proc flow::route_violations {report log} {
-    set text [read_text $report "detailed-route report"]
+    set text [linkmeas::read_text $report "detailed-route report"]
     set count [regexp -all -line {^\s*violation type:} $text]
     set other [regexp -all -line {^\s*\S} $text]
     if {$count == 0 && $other > 0} {
         fail "detailed-route report $report lists no violation type"
     }
 
-    set log_text [read_text $log "detailed-route log"]
+    set log_text [linkmeas::read_text $log "detailed-route log"]
     set totals [regexp -all -inline -line {Number of violations = (\d+)} $log_text]
     if {[llength $totals] == 0} {
         fail "detailed-route log $log gives no violation count"
@@ -294,7 +287,7 @@ proc flow::time_corner {folder corner} {
     if {[catch {exec [tool openroad] -no_init -threads 2 -exit [file join $folder timing.tcl] > $log 2>@1}]} {
         fail "timing at $corner failed, see $log"
     }
-    return [corner_figures [read_text $log "timing report"]]
+    return [corner_figures [linkmeas::read_text $log "timing report"]]
 }
 
 proc flow::main {arguments} {
@@ -337,7 +330,7 @@ proc flow::main {arguments} {
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     if {[catch {flow::main $argv} message options]} {
-        if {[dict get $options -errorcode] ne "FLOW"} {
+        if {[dict get $options -errorcode] ni {FLOW LINKMEAS}} {
             set message [dict get $options -errorinfo]
         }
         puts stderr "flow: $message"

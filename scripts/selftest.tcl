@@ -9,6 +9,8 @@ namespace eval selftest {
     }
 }
 
+source [file join $selftest::root scripts linkmeas.tcl]
+
 proc selftest::fail {message} {
     return -code error -errorcode {SELFTEST} $message
 }
@@ -72,10 +74,7 @@ proc selftest::run_bench {folder name bench model} {
     if {[catch {exec [tool vvp] -n $image > $log 2>@1} output]} {
         fail "running $name failed, see $log"
     }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [linkmeas::read_text $log "testbench log"]
 }
 
 proc selftest::main {arguments} {
@@ -120,7 +119,7 @@ proc selftest::main {arguments} {
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     if {[catch {selftest::main $argv} message options]} {
-        if {[dict get $options -errorcode] ne "SELFTEST"} {
+        if {[dict get $options -errorcode] ni {SELFTEST LINKMEAS}} {
             set message [dict get $options -errorinfo]
         }
         puts stderr "selftest: $message"

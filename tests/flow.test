@@ -9,7 +9,7 @@ set cases [file join $root tests cases flow]
 
 proc case_text {name} {
     global cases
-    return [flow::read_text [file join $cases $name] "case"]
+    return [linkmeas::read_text [file join $cases $name] "case"]
 }
 
 # Run a report procedure and return its error message, or the result
