@@ -44,6 +44,10 @@ let overlap = missing
 let vsup = missing
 let window_rise = missing
 let window_fall = missing
+let pass_up_rise = missing
+let pass_down_rise = missing
+let pass_up_fall = missing
+let pass_down_fall = missing
 let p_high_on = missing
 let p_low_on = missing
 let n_high_on = missing
@@ -72,6 +76,12 @@ let half = vsup/2
 meas tran window_rise when v(xtx_on.xpulse.window)=half rise=1 from=114n
 meas tran window_fall when v(xtx_on.xpulse.window)=half fall=1 from=114n
 
+* pass gates on after the last falling and rising data edges
+meas tran pass_up_fall when v(xtx_on.pass_on)=half rise=1 from=109n
+meas tran pass_down_fall when v(xtx_on.pass_on)=half fall=1 from=109n
+meas tran pass_up_rise when v(xtx_on.pass_on)=half rise=1 from=114n
+meas tran pass_down_rise when v(xtx_on.pass_on)=half fall=1 from=114n
+
 * far-end swing 0.2 ns before the last two bits end
 meas tran p_high_on find v(far_p_on) at=119.8n
 meas tran p_low_on find v(far_p_on) at=114.8n
@@ -81,7 +91,7 @@ meas tran p_high_off find v(far_p_off) at=119.8n
 meas tran p_low_off find v(far_p_off) at=114.8n
 
 * check that every measure ran
-foreach name q_drv_on q_tx_on q_rx_on q_drv_off q_tx_off q_rx_off overlap vsup window_rise window_fall p_high_on p_low_on n_high_on n_low_on p_high_off p_low_off
+foreach name q_drv_on q_tx_on q_rx_on q_drv_off q_tx_off q_rx_off overlap vsup window_rise window_fall pass_up_rise pass_down_rise pass_up_fall pass_down_fall p_high_on p_low_on n_high_on n_low_on p_high_off p_low_off
   if $name = missing
     echo "save1010: measure $name failed"
     let failed = failed + 1
@@ -101,7 +111,10 @@ if failed = 0
   let q_off_pc = q_drv_off_pc + q_tx_off_pc + q_rx_off_pc
   let saving_pct = 100*(1 - q_on_pc/q_off_pc)
   let overlap_ps = 1e12*overlap/bits
+  let overhead_pc = q_tx_on_pc - q_tx_off_pc
   let window_ps = 1e12*(window_fall - window_rise)
+  let window_rise_ps = 1e12*(pass_down_rise - pass_up_rise)
+  let window_fall_ps = 1e12*(pass_down_fall - pass_up_fall)
   let swing_p = p_high_on - p_low_on
   let swing_n = n_high_on - n_low_on
   let swing_on_mv = 1000*(swing_p*(swing_p le swing_n) + swing_n*(swing_p gt swing_n))
@@ -116,7 +129,10 @@ if failed = 0
   echo "q_off_pc = $&q_off_pc"
   echo "saving_pct = $&saving_pct"
   echo "overlap_ps = $&overlap_ps"
+  echo "overhead_pc = $&overhead_pc"
   echo "window_ps = $&window_ps"
+  echo "window_rise_ps = $&window_rise_ps"
+  echo "window_fall_ps = $&window_fall_ps"
   echo "swing_on_mv = $&swing_on_mv"
   echo "swing_off_mv = $&swing_off_mv"
 else

@@ -3,944 +3,820 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set outdir [file join $root build layout]
 file mkdir $outdir
-
 crashbackups stop
 drc off
 units microns
 
-# Each leaf has an NMOS row at y = 0 and a PMOS row above it. Sources and
-# drains are brought out on Metal2 to channels of Metal3 tracks, the NMOS
-# ones down to the bottom channel and the PMOS ones up to the top channel.
-# Gates meet between the rows, those of the NMOS row on the lower half of
-# that channel and those of the PMOS row on the upper half, so that their
-# Metal2 never cross. A net on more than one channel gets a Metal4 jumper,
-# and ports leave a leaf on its tracks at pin columns beside the rows.
+# The core is three tiers, each an NMOS row over its vss rail, a channel of
+# Metal1 tracks and a PMOS row under its supply rails. Gate poly runs into
+# the channel to the track of its net, and each diffusion contact off the
+# rails reaches its track on Metal2. Nets that change tier rise on Metal2 in
+# corridors kept free in every tier they cross. The pulse generator is the
+# lowest tier, the gates that drive each line sit above it, and the pass
+# gate with the pull-ups, pull-downs and hold circuits is on top. The line_n
+# half lies to the right of the centre line and its mirror image, the line_p
+# half, to the left.
 
-set pitch 0.42
-set gap 0.26
+set track_pitch 0.60
+set stack_gap 0.65
+set well_gap 2.75
+set riser_pitch 0.80
+set overhead {pulse {} logic {pass_off down_gate} line {}}
+set widest {pulse {n 1.5 p 3.5} logic {n 1.0 p 2.0} line {n 2.0 p 1.0}}
+set y_offset 0.0
 
-# Round to the 5 nm grid
+# Paint in um on the 5 nm grid, in the current tier
 proc grid {value} {
     return [expr {round($value * 200) / 200.0}]
 }
 
-# Paint one rectangle in um
 proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    global y_offset
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2) + $y_offset}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2) + $y_offset}]]
     paint $layer
 }
 
-# Draw a horizontal or vertical wire of the given width
-proc hwire {layer y x1 x2 {width 0.2}} {
-    set y [grid $y]
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.2}} {
-    set x [grid $x]
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# Draw a square via area centred on a point
-proc via {layer x y {size 0.2}} {
-    set x [grid $x]
-    set y [grid $y]
+proc square {layer x y {size 0.2}} {
     set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Put a label on metal, as a port when an index is given
-proc tag {layer x y name {index 0}} {
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
+proc port_label {layer x y name index} {
+    global y_offset
+    box values [grid $x] [grid [expr {$y + $y_offset}]] [grid $x] [grid [expr {$y + $y_offset}]]
     label $name c $layer
-    if {$index > 0} {
-        port make $index
-    }
+    port make $index
 }
 
-# Generate one kit device cell, once for each parameter set
-proc device_cell {generator parameters} {
-    global device_cells
-    set key "$generator $parameters"
-    if {[info exists device_cells($key)]} {
-        return $device_cells($key)
-    }
-    puts "generating $generator $parameters"
+# Place a kit device cell
+proc kit_cell {inst generator parameters x y {orientation 0}} {
+    global y_offset
     set values [dict merge [sg13g2::${generator}_defaults] $parameters]
-    set values [sg13g2::${generator}_check $values]
-    set cell [magic::gencell_makecell sg13g2::$generator {*}$values]
-    set device_cells($key) $cell
-    return $cell
+    set cell [magic::gencell_makecell sg13g2::$generator {*}[sg13g2::${generator}_check $values]]
+    getcell $cell $orientation child 0 0 parent [grid $x] [grid [expr {$y + $y_offset}]]
+    identify $inst
+    select clear
 }
 
-# Read the devices of a netlisted leaf by name
-proc read_netlist {leafname} {
-    global root netlist
-    array unset netlist
-    set file [open [file join $root build netlist $leafname.spice]]
-    foreach line [split [read $file] \n] {
-        set words [split [regsub -all {\s+} [string trim $line] " "] " "]
-        if {![string match -nocase x* [lindex $words 0]]} {
+# Read the instances of the core and the devices of its netlisted leaves
+proc read_core {} {
+    global root instance device pins
+    foreach line [split [exec cat [file join $root spice txcore.spice]] \n] {
+        if {[string match x* $line]} {
+            set words [regexp -all -inline {\S+} $line]
+            set instance([lindex $words 0]) [list [lindex $words end] [lrange $words 1 end-1]]
+        }
+    }
+    foreach leaf [lsort -unique [lmap {inst entry} [array get instance] {lindex $entry 0}]] {
+        foreach line [split [exec cat [file join $root build netlist $leaf.spice]] \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string equal -nocase .subckt [lindex $words 0]]} {
+                set pins($leaf) [lrange $words 2 end]
+            } elseif {[string match -nocase x* [lindex $words 0]]} {
+                set values [dict create nets [lrange $words 1 3]]
+                foreach word $words {
+                    if {[regexp {^(\w+)=([0-9.]+)u?$} $word -> key value]} {
+                        dict set values $key $value
+                    }
+                }
+                set device($leaf,[string tolower [lindex $words 0]]) $values
+                lappend pins($leaf,nets) {*}[lrange $words 1 3]
+            }
+        }
+    }
+}
+
+# Give the core name of a net or a device, seen from a stack's instances
+proc core_net {context name} {
+    global instance pins
+    set inst [dict get $context main]
+    if {[regexp {^(\w+)\.(\w+)$} $name -> prefix name]} {
+        set inst [dict get $context $prefix]
+    }
+    lassign $instance($inst) leaf nets
+    set index [lsearch -exact $pins($leaf) $name]
+    if {$index >= 0} {
+        return [lindex $nets $index]
+    }
+    return [expr {$name in $pins($leaf,nets) ? "$inst/$name" : $name}]
+}
+
+proc device_values {context token} {
+    global instance device
+    set inst [dict get $context main]
+    set name $token
+    if {[regexp {^(\w+)\.(\w+)$} $token -> prefix name]} {
+        set inst [dict get $context $prefix]
+    }
+    set leaf [lindex $instance($inst) 0]
+    if {![info exists device($leaf,$name)]} {
+        error "$inst: no device $name in $leaf"
+    }
+    set values $device($leaf,$name)
+    dict set values nets [lmap net [dict get $values nets] {core_net [dict create main $inst] $net}]
+    dict set values key $inst.$name
+    return $values
+}
+
+# Place stacks outwards from x. A column holds its x, its kind, the NMOS and
+# PMOS entries and the well. A device entry is the device's values. A
+# diffusion entry is the net and whether it has no contact (~net), is a
+# rail contact that also goes to the channel (net+), or is a rail tap
+# without diffusion (^net). A riser entry gives the distance of its
+# corridor from the centre line.
+proc place_stacks {context stacks x {well_before ""} {well_x -1e9}} {
+    global stack_gap well_gap riser_pitch
+    set columns {}
+    set risers {}
+    set gap 0
+    foreach stack $stacks {
+        lassign $stack well ntokens ptokens pitch
+        if {$well in {riser through tap stack}} {
+            if {$pitch eq ""} {
+                set pitch $riser_pitch
+            }
+            if {$x + 0.41 > $ntokens + 1e-6} {
+                error "the corridor at $ntokens um lies within 0.41 um of x = $x"
+            }
+            set here $ntokens
+            foreach net $ptokens {
+                lappend risers [list [grid $here] [core_net $context $net] $well]
+                set x $here
+                set here [expr {$here + $pitch}]
+            }
+            set x [expr {$x + 0.41}]
+            set gap 0
             continue
         }
-        set name [string tolower [lindex $words 0]]
-        set values {}
-        foreach word $words {
-            if {[regexp {^(\w+)=([0-9.]+)u?$} $word -> key value]} {
-                dict set values $key $value
+        if {$ptokens eq ""} {
+            set ptokens [lrepeat [llength $ntokens] .]
+        }
+        set x [expr {$x + $gap * $stack_gap}]
+        if {$well ni [list - $well_before]} {
+            set x [expr {max($x, $well_x + $well_gap)}]
+        }
+        set gap 1
+        set half 0
+        set k 0
+        foreach ntoken $ntokens ptoken $ptokens {
+            set entries {}
+            foreach token [list $ntoken $ptoken] {
+                if {$token eq "."} {
+                    lappend entries {}
+                } elseif {$k % 2} {
+                    lappend entries [device_values $context $token]
+                } else {
+                    regexp {^([~^]?)([\w.]+)(\+?)$} $token -> mark name joined
+                    lappend entries [list [core_net $context $name] [expr {$mark eq "~"}] \
+                        [expr {$joined ne ""}] [expr {$mark eq "^"}]]
+                }
+            }
+            if {$k % 2} {
+                set length [tcl::mathfunc::max 0.13 {*}[lmap entry $entries {
+                    expr {$entry eq "" ? 0 : [dict get $entry l]}}]]
+                set half [expr {$length / 2.0 + 0.23}]
+            }
+            set x [expr {$x + $half}]
+            lappend columns [list [grid $x] [expr {$k % 2 ? "gate" : "diffusion"}] {*}$entries $well]
+            incr k
+        }
+        if {$well ne "-"} {
+            set well_before $well
+            set well_x $x
+        }
+        lappend columns end
+    }
+    return [list $columns $risers]
+}
+
+# Mirror placed stacks about the centre line
+proc mirror {placed} {
+    lassign $placed columns risers
+    set mirrored {}
+    foreach column [lreverse $columns] {
+        lappend mirrored [expr {$column eq "end" ? "end" : [lreplace $column 0 0 [expr {-[lindex $column 0]}]]}]
+    }
+    if {$mirrored ne ""} {
+        set mirrored [linsert [lrange $mirrored 1 end] end end]
+    }
+    return [list $mirrored [lmap riser $risers {lreplace $riser 0 0 [expr {-[lindex $riser 0]}]}]]
+}
+
+# Reverse stacks written left to right, to place them leftwards
+proc leftwards {stacks} {
+    lmap stack [lreverse $stacks] {
+        lassign $stack well n p pitch
+        list $well [expr {$well in {riser through tap stack} ? $n : [lreverse $n]}] [lreverse $p] {*}$pitch
+    }
+}
+
+proc stacks_of {columns} {
+    set stacks {}
+    set stack {}
+    foreach column $columns {
+        if {$column eq "end"} {
+            lappend stacks $stack
+            set stack {}
+        } else {
+            lappend stack $column
+        }
+    }
+    return $stacks
+}
+
+# Check every device against its neighbours and count its fingers
+proc check_stacks {columns} {
+    global fingers widest tier
+    set entries {}
+    foreach stack [stacks_of $columns] {
+        foreach row {2 3} side {n p} {
+            for {set k 1} {$k < [llength $stack]} {incr k 2} {
+                set entry [lindex $stack $k $row]
+                if {$entry eq ""} {
+                    continue
+                }
+                lassign [dict get $entry nets] drain gate source
+                set nets [list [lindex $stack $k-1 $row 0] [lindex $stack $k+1 $row 0]]
+                if {[lsort $nets] ne [lsort [list $drain $source]]} {
+                    error "[dict get $entry key] sits between [join $nets " and "], not $drain and $source"
+                }
+                incr fingers([dict get $entry key])
+                lappend entries $entry $side
             }
         }
-        switch -glob -- [lindex $words 5] {
-            sg13_lv_* {
-                dict set values type [string range [lindex $words 5] 8 end]
-                dict set values nets [lrange $words 1 3]
-            }
-            default {
-                dict set values nets [lrange $words 1 2]
-            }
+    }
+    foreach {entry side} $entries {
+        if {[finger_width $entry] > [dict get $widest $tier $side]} {
+            error "[dict get $entry key] has fingers of [finger_width $entry] um"
         }
-        set netlist($name) $values
     }
-    close $file
 }
 
-# Place a MOS device with the size of the netlist, checking its nets there
-proc device {inst drain gate source} {
-    global netlist leaf
-    if {![info exists netlist($inst)]} {
-        error "$leaf(name): $inst is not in the netlist"
+proc finger_width {entry} {
+    global fingers
+    return [grid [expr {double([dict get $entry w]) / $fingers([dict get $entry key])}]]
+}
+
+# Name the piece of a supply net in one section of a tier, which the rails
+# join, so that no supply track runs the length of the tier
+proc piece {net x} {
+    global tier start
+    if {$net ni {vss vdd_tx vdd_drv}} {
+        return $net
     }
-    set values $netlist($inst)
-    if {[dict get $values nets] ne [list $drain $gate $source]} {
-        error "$leaf(name): $inst is [dict get $values nets] in the netlist"
-    }
-    set ng [dict get $values ng]
-    mos $inst [dict get $values type] [grid [expr {double([dict get $values w]) / $ng}]] \
-        [dict get $values l] $ng $drain $gate $source
+    return $net:[expr {$x < -$start($tier) ? "left" : $x > $start($tier) ? "right" : "centre"}]
 }
 
-# Give the size of a two-terminal netlist device
-proc size {inst} {
-    global netlist
-    return [list [dict get $netlist($inst) w] [dict get $netlist($inst) l]]
+proc rail_net {row well} {
+    return [expr {$row == 2 ? "vss" : $well}]
 }
 
-# Read the label places of a device cell
-proc cell_labels {cell names} {
-    global leaf label_places
-    set places {}
-    foreach name $names {
-        if {![info exists label_places($cell,$name)]} {
-            load $cell
-            findlabel $name
-            set label_places($cell,$name) [lrange [box values] 0 1]
-            load $leaf(name)
-        }
-        lappend places {*}$label_places($cell,$name)
-    }
-    return $places
-}
-
-# Start a leaf cell
-proc leaf_begin {name} {
-    global leaf
-    array unset leaf
-    cellname create $name
-    load $name
-    set leaf(name) $name
-    set leaf(x,n) 0.0
-    set leaf(x,p) 0.0
-    set leaf(y,n) 0.0
-    set leaf(y,p) 0.0
-    set leaf(stubs) {}
-    set leaf(pins,left) 0
-    set leaf(pins,right) 0
-    set leaf(low) -0.3
-}
-
-# Assign tracks, nearest the NMOS row first. Nets in one braced group share
-# a track and must not overlap along it. A dash leaves a track empty, which
-# keeps two switching nets apart.
-proc tracks {channel base nets} {
-    global leaf pitch
-    set step [expr {$channel eq "bot" ? -$pitch : $pitch}]
-    set y $base
-    foreach group $nets {
-        foreach net $group {
-            if {$net ne "-"} {
-                set leaf(y,$channel,$net) $y
+# Collect the channel terminals of a tier
+proc collect_terminals {columns} {
+    global terminals tier
+    foreach column [lsearch -all -inline -not $columns end] {
+        lassign $column x kind n p well
+        foreach row {2 3} entry [list $n $p] side {n p} {
+            if {$entry eq ""} {
+                continue
+            } elseif {$kind eq "gate"} {
+                lappend terminals($tier) [list [piece [lindex [dict get $entry nets] 1] $x] $x $side gate]
+                continue
+            }
+            lassign $entry net open joined tap
+            if {!$open && ($net ne [rail_net $row $well] || $joined || $tap)} {
+                lappend terminals($tier) [list [piece $net $x] $x $side]
             }
         }
-        set last $y
-        set y [expr {$y + $step}]
-    }
-    set leaf(last,$channel) $last
-}
-
-# Set the PMOS row above the middle channel
-proc prow {clearance} {
-    global leaf
-    set leaf(y,p) [expr {$leaf(last,midp) + $clearance}]
-    return $leaf(y,p)
-}
-
-# Widen the span of a track to a point
-proc reach {channel net x} {
-    global leaf
-    if {![info exists leaf(y,$channel,$net)]} {
-        error "$leaf(name): no $channel track for $net"
-    }
-    if {[info exists leaf(span,$channel,$net)]} {
-        lassign $leaf(span,$channel,$net) low high
-        set leaf(span,$channel,$net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        set leaf(span,$channel,$net) [list $x $x]
     }
 }
 
-# Bring a Metal2 pad at (x, y) to its track
-proc stub {channel net x y} {
-    global leaf
-    set track $leaf(y,$channel,$net)
-    set low [expr {min($y, $track - 0.15)}]
-    set high [expr {max($y, $track + 0.15)}]
-    if {$track > $y} {
-        set high [expr {max($high, $low + 0.75)}]
-    } else {
-        set low [expr {min($low, $high - 0.75)}]
-    }
-    foreach other $leaf(stubs) {
-        lassign $other ox olow ohigh onet
-        if {$onet ne $net && abs($ox - $x) < 0.41 && $low < $ohigh + 0.21 && $high > $olow - 0.21} {
-            error "$leaf(name): Metal2 to $net at x = $x runs into $onet"
+# Give the span of each net's track in a tier
+proc spans {} {
+    global terminals tier span overhead lone
+    foreach terminal $terminals($tier) {
+        lappend xs([lindex $terminal 0]) [lindex $terminal 1]
+        if {[lindex $terminal 3] eq "gate"} {
+            set gated([lindex $terminal 0]) 1
         }
     }
-    lappend leaf(stubs) [list $x $low $high $net]
-    vwire metal2 $x $low $high
-    via via2 $x $track
-    reach $channel $net $x
-}
-
-# Place one MOS device on its row and wire its terminals
-proc mos {inst type w l nf drain gate source} {
-    global leaf gap
-    set row [string index $type 0]
-
-    # keep the gate contact of a long device short, and move it away from
-    # a narrow device, so that its pads clear the drain and source pads
-    set cover [expr {$l > 0.5 ? int(50.0 / $l) : 100}]
-
-    # draw a width off the 10 nm grid 5 nm narrower and widen the channel
-    # here, because the generator centres the channel on its own grid
-    set drawn $w
-    if {round($w * 200) % 2 == 1} {
-        set drawn [expr {$w - 0.005}]
-    }
-    set contacts [expr {$row eq "n" ? "topc 1 botc 0" : "topc 0 botc 1"}]
-    set parameters [list w $drawn l $l nf $nf {*}$contacts polycov $cover \
-        viagate $cover conn_gates [expr {$nf > 1}]]
-    if {$w < 0.6} {
-        lappend parameters gate_to_polycont 0.45
-    }
-    set cell [device_cell sg13_lv_$type $parameters]
-    if {$nf == 1} {
-        lassign [cell_labels $cell {D S G}] xd yd xs ys xg yg
-    } else {
-        lassign [cell_labels $cell {D0 S1 G}] xd yd xs ys xg yg
-    }
-    set step [expr {$xs - $xd}]
-
-    # place the left diffusion edge at the cursor, contacts on the row
-    set ox [grid [expr {$leaf(x,$row) + 0.15 - $xd}]]
-    set oy [grid [expr {$leaf(y,$row) - $yd}]]
-    getcell $cell child 0 0 parent $ox $oy
-    identify $inst
-    select clear
-    set leaf(x,$row) [expr {$ox + $xd + $nf * $step + 0.15 + $gap}]
-
-    # sources and drains out to the outer channel, gates to the middle
-    set outer [expr {$row eq "n" ? "bot" : "top"}]
-    set reach [expr {$row eq "n" ? -0.6 : 0.6}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set net [expr {$k % 2 == 0 ? $drain : $source}]
-        set x [expr {$ox + $xd + $k * $step}]
-        set leaf(term,$inst,[expr {$k % 2 == 0 ? "d" : "s"}]) $x
-        if {$w < 0.6} {
-            vwire metal1 $x $leaf(y,$row) [expr {$leaf(y,$row) + $reach}] 0.16
-        }
-        stub $outer $net $x $leaf(y,$row)
-    }
-    if {$drawn != $w} {
-        set sign [expr {$row eq "n" ? -1 : 1}]
-        set edge [expr {$leaf(y,$row) + $sign * $drawn / 2.0}]
-        set left [expr {$ox + $xd}]
-        set right [expr {$left + $nf * $step}]
-        rect ${row}diff $left $edge $right [expr {$edge + $sign * 0.005}]
-        for {set k 0} {$k < $nf} {incr k} {
-            set middle [expr {$left + ($k + 0.5) * $step}]
-            rect poly [expr {$middle - $l / 2.0}] [expr {$edge + $sign * 0.18}] \
-                [expr {$middle + $l / 2.0}] [expr {$edge + $sign * 0.185}]
+    foreach net [array names xs] {
+        set span($tier,$net) [list [tcl::mathfunc::min {*}$xs($net)] [tcl::mathfunc::max {*}$xs($net)]]
+        if {[track_key $net] in [dict get $overhead $tier] && ![info exists gated($net)]} {
+            set lone($tier,$net) 1
+        } else {
+            lappend on_track([track_y $net]) [list {*}$span($tier,$net) [regsub {:\w+$} $net ""]]
         }
     }
-    set leaf(term,$inst,g) [expr {$ox + $xg}]
-    stub mid$row $gate [expr {$ox + $xg}] [expr {$oy + $yg}]
+
+    # stop where two nets on one track come within 0.6 um
+    foreach {y runs} [array get on_track] {
+        set runs [lsort -real -index 0 $runs]
+        foreach this [lrange $runs 0 end-1] next [lrange $runs 1 end] {
+            if {[lindex $next 0] - [lindex $this 1] < 0.6 && [lindex $this 2] ne [lindex $next 2]} {
+                error "$tier: [lindex $this 2] and [lindex $next 2] meet on the track at $y um"
+            }
+        }
+    }
 }
 
-# Place a high-ohmic poly resistor upright on the NMOS row, its upper end
-# on the middle channel and its ring tied to vss
-proc resistor {inst w l top bottom} {
-    global leaf gap
-    set cell [device_cell rhigh [list w $w l $l bar 0 guard 1]]
-    lassign [cell_labels $cell {R1 R2 B}] x1 y1 x2 y2 xb yb
-    set ox [grid [expr {$leaf(x,n) + 0.1 + 0.96}]]
-    getcell $cell child 0 0 parent $ox 0
-    identify $inst
-    select clear
-    set leaf(x,n) [expr {$ox + 0.96 + 0.1 + $gap}]
-    set leaf(term,$inst,r1) [expr {$ox + $x1}]
-    stub midn $top [expr {$ox + $x1}] $y1
-    stub bot $bottom [expr {$ox + $x2}] $y2
-
-    # tie the ring from its bottom bar, clear of the lower contact
-    set xtie [expr {$ox - 0.6}]
-    via metal1 $xtie $yb 0.3
-    via via1 $xtie $yb
-    stub bot vss $xtie [expr {$yb - 0.15}]
-    set leaf(low) [expr {min($leaf(low), $yb - 0.6)}]
+# Look a net's track up, one name serving both halves
+proc track_y {net {in ""}} {
+    global tracks track_pitch tier
+    return [expr {0.30 + [dict get $tracks [expr {$in eq "" ? $tier : $in}] [track_key $net]] * $track_pitch}]
 }
 
-# Place a MIM capacitor beside the stack of its top plate, on the side
-# given, with the bottom plate taken down to a vss track under the plate
-proc mim {inst size channel top xtop side vss_channel xbottom} {
-    global leaf
-    set cell [device_cell cap_cmim [list w $size l $size]]
+proc track_key {net} {
+    return [regsub {^sense_[np]$} [regsub -all {^x(drv_[np]|pulse)/|:\w+$} $net ""] sense]
+}
+
+# Draw the devices, contacts and stubs of a tier
+proc draw_columns {columns} {
+    global yp rail_y tier
+    foreach stack [stacks_of $columns] {
+        foreach row {2 3} side {n p} diffusion {ndiff pdiff} contact {ndc pdc} {
+            set edge [expr {$row == 2 ? 0.0 : $yp($tier)}]
+            set sign [expr {$row == 2 ? -1 : 1}]
+
+            # diffusion and gates, narrowed outside the channel
+            set width {}
+            for {set k 1} {$k < [llength $stack]} {incr k 2} {
+                set entry [lindex $stack $k $row]
+                if {$entry eq ""} {
+                    lappend width 0
+                    continue
+                }
+                set w [finger_width $entry]
+                set l [dict get $entry l]
+                set x [lindex $stack $k 0]
+                set y [track_y [piece [lindex [dict get $entry nets] 1] $x]]
+                rect $diffusion [lindex $stack $k-1 0] $edge [lindex $stack $k+1 0] [expr {$edge + $sign * $w}]
+                rect poly [expr {$x - $l / 2.0}] [expr {$edge + $sign * ($w + 0.18)}] \
+                    [expr {$x + $l / 2.0}] [expr {$edge - $sign * 0.18}]
+                rect poly [expr {$x - 0.065}] $edge [expr {$x + 0.065}] $y
+                square poly $x $y 0.3
+                square pc $x $y 0.16
+                lappend width $w
+            }
+
+            # contacts, to the rail or up a stub to the channel
+            for {set k 0} {$k < [llength $stack]} {incr k 2} {
+                lassign [lindex $stack $k] x - - - well
+                lassign [lindex $stack $k $row] net open joined tap
+                if {$net eq "" || $open} {
+                    continue
+                } elseif {$tap} {
+                    square via1 $x $rail_y($tier,$side)
+                    stub [piece $net $x] $x $rail_y($tier,$side)
+                    continue
+                }
+                set h [tcl::mathfunc::max 0.30 {*}[lrange $width [expr {max(0, $k / 2 - 1)}] [expr {$k / 2}]]]
+                set far [expr {$edge + $sign * $h}]
+                rect $diffusion [expr {$x - 0.15}] $edge [expr {$x + 0.15}] $far
+                rect $contact [expr {$x - 0.08}] [expr {$edge + $sign * 0.07}] [expr {$x + 0.08}] [expr {$far - $sign * 0.07}]
+                set end [expr {$net eq [rail_net $row $well] ? $rail_y($tier,$side) : $far - $sign * 0.02}]
+                rect metal1 [expr {$x - 0.08}] [expr {$edge + $sign * 0.02}] [expr {$x + 0.08}] $end
+                if {$net ne [rail_net $row $well] || $joined} {
+                    square via1 $x [expr {$edge + $sign * 0.145}]
+                    rect metal1 [expr {$x - 0.11}] $edge [expr {$x + 0.11}] [expr {$edge + $sign * 0.45}]
+                    stub [piece $net $x] $x [expr {$edge + $sign * 0.29}]
+                }
+            }
+        }
+    }
+}
+
+# Run Metal2 from a point to the track of a net, with a via at the track
+proc stub {net x y} {
+    set track [track_y $net]
+    set end [expr {$track + ($y < $track ? 0.145 : -0.145)}]
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $end
+    square [track_via $net] $x $track
+}
+
+# Give the via onto a track, Via2 for a net that has no Metal1 in the tier
+proc track_via {net} {
+    global lone tier
+    return [expr {[info exists lone($tier,$net)] ? "via2" : "via1"}]
+}
+
+# Draw the tracks of a tier
+proc draw_tracks {} {
+    global span tier terminals overhead
+    foreach key [array names span $tier,*] {
+        set net [lindex [split $key ,] 1]
+        set y [track_y $net]
+        set runs [list $span($key)]
+        if {[track_key $net] in [dict get $overhead $tier]} {
+            track_rect metal3 $y {*}$span($key)
+            set stubs {}
+            set gates {}
+            foreach terminal $terminals($tier) {
+                lassign $terminal name x - kind
+                if {$name eq $net} {
+                    lappend [expr {$kind eq "gate" ? "gates" : "stubs"}] $x
+                }
+            }
+
+            # Metal1 only from each gate to its nearest stub
+            set runs [expr {$gates eq "" ? "" : [lmap x $stubs {list $x $x}]}]
+            foreach x $gates {
+                set near [lindex $stubs 0]
+                foreach stub $stubs {
+                    if {abs($stub - $x) < abs($near - $x)} {
+                        set near $stub
+                    }
+                }
+                lappend runs [list [expr {min($x, $near)}] [expr {max($x, $near)}]]
+            }
+            foreach x $stubs {
+                square via2 $x $y
+            }
+        }
+        foreach run $runs {
+            track_rect metal1 $y {*}$run
+        }
+    }
+}
+
+proc track_rect {layer y low high} {
+    set middle [expr {($low + $high) / 2.0}]
+    rect $layer [expr {min($low - 0.15, $middle - 0.25)}] [expr {$y - 0.11}] \
+        [expr {max($high + 0.15, $middle + 0.25)}] [expr {$y + 0.11}]
+}
+
+# Draw the substrate ties, wells and rails of a tier, and the supply runs
+# on Metal3 along its upper rail
+proc draw_supplies {columns} {
+    global yp rail_y strip tier
+    lassign $strip left right
+    set y $rail_y($tier,n)
+    rect psd $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    rect psc [expr {$left + 0.1}] [expr {$y - 0.08}] [expr {$right - 0.1}] [expr {$y + 0.08}]
+    rect metal1 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+
+    # one well for each run of stacks on one supply
+    set segments {}
+    foreach stack [stacks_of $columns] {
+        set well [lindex $stack 0 4]
+        if {$well eq "-"} {
+            continue
+        }
+        set xs [lmap column $stack {lindex $column 0}]
+        set taps {}
+        foreach column $stack {
+            lassign [lindex $column 3] net open joined
+            if {$net eq $well && !$open && !$joined} {
+                lappend taps [lindex $column 0]
+            }
+        }
+        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        if {$segments ne "" && [lindex $segments end 0] eq $well} {
+            lset segments end 2 $high
+            lset segments end 3 [concat [lindex $segments end 3] $taps]
+        } else {
+            lappend segments [list $well $low $high $taps]
+        }
+    }
+    set y $rail_y($tier,p)
+    foreach segment $segments {
+        lassign $segment net low high taps
+        rect nwell [expr {$low - 0.31}] [expr {$yp($tier) - 0.31}] [expr {$high + 0.31}] [expr {$y + 0.39}]
+        rect nsd $low [expr {$y - 0.15}] $high [expr {$y + 0.15}]
+        rect nsc [expr {$low + 0.1}] [expr {$y - 0.08}] [expr {$high - 0.1}] [expr {$y + 0.08}]
+        rect metal1 $low [expr {$y - 0.15}] $high [expr {$y + 0.15}]
+
+        # up to the supply runs at every other rail contact
+        foreach x [lmap {x -} $taps {set x}] {
+            set low [expr {$net eq "vdd_tx" ? $y - 0.4 : $y - 0.95}]
+            square via1 $x $y
+            rect metal2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] [expr {$y + 0.4}]
+            square via2 $x [expr {$net eq "vdd_tx" ? $y : $y - 0.8}]
+        }
+    }
+    rect metal3 $left [expr {$y - 0.19}] $right [expr {$y + 0.19}]
+    rect metal3 $left [expr {$y - 0.99}] $right [expr {$y - 0.61}]
+}
+
+# Find the vss column nearest to x where Metal2 can pass the NMOS row
+proc free_column {columns x} {
+    global used_columns
+    set best {}
+    foreach column [lsearch -all -inline -not $columns end] {
+        lassign $column cx kind n p
+        if {$kind eq "diffusion" && [lindex $n 0] eq "vss" && ![lindex $n 2] && ![info exists used_columns($cx)]
+            && ($p eq "" || [lindex $p 1] || [lindex $p 0] in {vdd_tx vdd_drv})
+            && ($best eq "" || abs($cx - $x) < abs($best - $x))} {
+            set best $cx
+        }
+    }
+    set used_columns($best) 1
+    return $best
+}
+
+proc device_x {columns key} {
+    foreach column [lsearch -all -inline -index 1 [lsearch -all -inline -not $columns end] gate] {
+        foreach entry [lrange $column 2 3] {
+            if {$entry ne "" && [dict get $entry key] eq $key} {
+                return [lindex $column 0]
+            }
+        }
+    }
+    error "no column holds $key"
+}
+
+# Place the share-window resistor on its side under the vss rail, both ends
+# brought up on Metal2 at the columns given
+proc resistor {values x_low net_low x_high net_high} {
+    global rail_y tier
+    if {$x_low > $x_high} {
+        lassign [list $x_high $net_high $x_low $net_low] x_low net_low x_high net_high
+    }
+    set x [expr {($x_low + $x_high) / 2.0}]
+    set y [expr {$rail_y($tier,n) - 1.46}]
+    kit_cell xr1 rhigh [list w [dict get $values w] l [dict get $values l] bar 0 guard 1] $x $y 90
+    set end [expr {[dict get $values l] / 2.0 + 0.28}]
+    foreach head [list [expr {$x - $end}] [expr {$x + $end}]] column [list $x_low $x_high] \
+        net [list $net_low $net_high] {
+        rect metal2 $head [expr {$y - 0.1}] $column [expr {$y + 0.1}]
+        stub $net $column [expr {$y - 0.1}]
+    }
+
+    # tie the guard ring to the vss rail
+    rect metal1 [expr {$x - 0.3}] [expr {$y + 0.7}] [expr {$x + 0.3}] $rail_y($tier,n)
+}
+
+# Place a MIM capacitor beside the via stack of its top plate, which lands
+# on the track of its net, and take its bottom plate down to the vss rail
+proc mim {inst size net x side} {
+    global rail_y tier
     set sign [expr {$side eq "right" ? 1 : -1}]
-    set x [expr {$xtop + $sign * ($size / 2.0 + 1.3)}]
-    set y $leaf(y,$channel,$top)
-    getcell $cell child 0 0 parent $x $y
-    identify $inst
-    select clear
+    set xm [expr {$x + $sign * ($size / 2.0 + 1.3)}]
+    set y [track_y $net]
+    kit_cell $inst cap_cmim [list w $size l $size] $xm $y
 
     # top plate over to its stack on TopMetal1
-    rect metal6 $x [expr {$y - 0.82}] [expr {$xtop - $sign * 0.82}] [expr {$y + 0.82}]
-    via via5 $xtop $y 0.62
-    via via4 $xtop $y
-    via via3 $xtop $y
-    vwire metal4 $xtop [expr {$y - 0.4}] [expr {$y + 0.4}]
-    reach $channel $top $xtop
-
-    # bottom plate down to vss
-    set yb $leaf(y,$vss_channel,vss)
-    set half [expr {$size / 2.0 + 0.4}]
-    if {abs($yb - $y) > $half || abs($xbottom - $x) > $half} {
-        error "$inst: the vss stack is not under the plate"
-    }
-    via via4 $xbottom $yb
-    via via3 $xbottom $yb
-    vwire metal4 $xbottom [expr {$yb - 0.4}] [expr {$yb + 0.4}]
-    reach $vss_channel vss $xbottom
-}
-
-# Leave extra room on a row, or line both rows up
-proc space {row width} {
-    global leaf
-    set leaf(x,$row) [expr {$leaf(x,$row) + $width}]
-}
-
-proc align {} {
-    global leaf
-    set x [expr {max($leaf(x,n), $leaf(x,p))}]
-    set leaf(x,n) $x
-    set leaf(x,p) $x
-}
-
-# Draw a substrate tie on the NMOS row or a well tie on the PMOS row
-proc tap {kind net {width 1.0}} {
-    global leaf gap
-    set row [expr {$kind eq "ptap" ? "n" : "p"}]
-    set x1 $leaf(x,$row)
-    set x2 [expr {$x1 + $width}]
-    set y $leaf(y,$row)
-    set diff [expr {$kind eq "ptap" ? "psd" : "nsd"}]
-    set contact [expr {$kind eq "ptap" ? "psc" : "nsc"}]
-    rect $diff $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
-    rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.4}] [expr {$x2 - 0.1}] [expr {$y + 0.4}]
-    set x [expr {($x1 + $x2) / 2.0}]
-    via via1 $x $y
-    if {$kind eq "ptap"} {
-        stub bot $net $x [expr {$y + 0.15}]
-    } else {
-        stub top $net $x [expr {$y - 0.15}]
-    }
-    set leaf(x,$row) [expr {$x2 + $gap}]
-}
-
-# Open and close an n-well over a group of the PMOS row
-proc well_begin {} {
-    global leaf
-    set leaf(well) $leaf(x,p)
-}
-
-proc well_end {below above} {
-    global leaf gap
-    set x2 [expr {$leaf(x,p) - $gap}]
-    rect nwell [expr {$leaf(well) - 0.31}] [expr {$leaf(y,p) - $below}] \
-        [expr {$x2 + 0.31}] [expr {$leaf(y,p) + $above}]
-}
-
-# Join every track of a net with a Metal4 jumper at a terminal
-proc jumper {net inst terminal} {
-    global leaf
-    set x $leaf(term,$inst,$terminal)
-    set ys {}
-    foreach channel {bot midn midp top} {
-        if {[info exists leaf(y,$channel,$net)]} {
-            via via3 $x $leaf(y,$channel,$net)
-            reach $channel $net $x
-            lappend ys $leaf(y,$channel,$net)
+    rect metal6 $xm [expr {$y - 0.82}] [expr {$x - $sign * 0.82}] [expr {$y + 0.82}]
+    square via5 $x $y 0.62
+    foreach via {via4 via3 via2 via1} metal {metal4 metal3 metal2 ""} {
+        square $via $x $y
+        if {$metal ne ""} {
+            rect $metal [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
         }
     }
-    vwire metal4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
-        [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
-}
 
-# Close the rows before the pins are taken out
-proc row_end {} {
-    global leaf gap
-    set leaf(end) [expr {max($leaf(x,n), $leaf(x,p)) - $gap}]
-}
-
-# Leave a pin column empty
-proc pin_skip {side} {
-    global leaf
-    incr leaf(pins,$side)
-}
-
-# Take a net out at a pin column beside the rows, joining the tracks of
-# the channels listed there
-proc pin {net side channels} {
-    global leaf pitch
-    set k $leaf(pins,$side)
-    incr leaf(pins,$side)
-    if {$side eq "left"} {
-        set x [expr {-0.6 - $k * $pitch}]
-    } else {
-        set x [expr {$leaf(end) + 0.6 + $k * $pitch}]
-    }
-    set ys {}
-    foreach channel $channels {
-        set y $leaf(y,$channel,$net)
-        reach $channel $net $x
-        via via3 $x $y
-        lappend ys $y
-    }
-    set name [expr {[info exists leaf(pin,$net)] ? "$net:$side" : $net}]
-    set leaf(pin,$name) [list [grid $x] [grid [lindex $ys 0]]]
-    vwire metal4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.4}] \
-        [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
-}
-
-# Draw every track, check that shared tracks do not overlap, and write
-# down the pins of the leaf
-proc leaf_end {} {
-    global leaf pins
-    set drawn {}
-    foreach key [lsort [array names leaf span,*]] {
-        lassign [split $key ,] - channel net
-        lassign $leaf($key) low high
-        set high [expr {max($high, $low + 0.5)}]
-        set y $leaf(y,$channel,$net)
-        foreach other $drawn {
-            lassign $other oy olow ohigh onet
-            if {$oy == $y && $low < $ohigh + 0.6 && $high > $olow - 0.6} {
-                error "$leaf(name): $net and $onet overlap on one track"
-            }
+    # bottom plate down to the rail on Metal4
+    set rail $rail_y($tier,n)
+    set top [expr {max($y - $size / 2.0, $rail)}]
+    square via4 $xm $top
+    rect metal4 [expr {$xm - 0.11}] [expr {$rail - 0.4}] [expr {$xm + 0.11}] [expr {max($top, $rail + 0.4) + 0.15}]
+    foreach via {via3 via2 via1} metal {metal3 metal2 ""} {
+        square $via $xm $rail
+        if {$metal ne ""} {
+            rect $metal [expr {$xm - 0.1}] [expr {$rail - 0.4}] [expr {$xm + 0.1}] [expr {$rail + 0.4}]
         }
-        lappend drawn [list $y $low $high $net]
-        hwire metal3 $y [expr {$low - 0.15}] [expr {$high + 0.15}]
-        tag metal3 [expr {$low - 0.125}] $y $net
-    }
-    foreach key [array names leaf pin,*] {
-        set net [lindex [split $key ,] 1]
-        set pins($leaf(name),$net) $leaf($key)
-    }
-    # take the extent from the tracks and from the resistor guard rings
-    set ys [list $leaf(low)]
-    foreach key [array names leaf last,*] {
-        lappend ys $leaf($key)
-    }
-    set xs [list 0.0 $leaf(end)]
-    foreach key [array names leaf pin,*] {
-        lappend xs [lindex $leaf($key) 0]
-    }
-    set pins($leaf(name),left) [tcl::mathfunc::min {*}$xs]
-    set pins($leaf(name),right) [tcl::mathfunc::max {*}$xs]
-    set pins($leaf(name),bottom) [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-    set pins($leaf(name),top) [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-    puts "leaf $leaf(name): rows [format %.2f $leaf(end)] um, PMOS row at [format %.2f $leaf(y,p)] um"
-}
-
-# Sensing inverter
-proc draw_sense_inv {} {
-    read_netlist sense_inv
-    leaf_begin sense_inv
-    tracks bot -0.3 {sense vss}
-    tracks midn 2.2 {line}
-    tracks midp 2.83 {line}
-    tracks top [expr {[prow 1.2] + 0.3}] {sense vdd}
-
-    tap ptap vss
-    device xmn1 sense line vss
-    well_begin
-    device xmp1 sense line vdd
-    tap ntap vdd
-    well_end 1.0 0.8
-    row_end
-    jumper sense xmn1 d
-
-    pin line left {midn midp}
-    pin sense right top
-    pin vss right bot
-    pin vdd right top
-    leaf_end
-}
-
-# Pass-gate half
-proc draw_pass_gate {} {
-    read_netlist pass_gate
-    leaf_begin pass_gate
-    tracks bot -0.3 {line_n line_p vss}
-    tracks midn 2.3 {pass_on}
-
-    device xmn1 line_p pass_on line_n
-    tap ptap vss
-    row_end
-
-    pin pass_on left midn
-    pin line_p right bot
-    pin line_n right bot
-    pin vss right bot
-    leaf_end
-}
-
-# Line driver, inputs and line on the left
-proc draw_driver {} {
-    global leaf
-    read_netlist driver
-    leaf_begin driver
-    tracks bot -0.3 {
-        up_gate - down_gate - up_low {up_s1 hold_t1} {up_s2 sample} up_s3 hold_t2
-        up_b release hold_s {hold_d sample_b} hold_gate vss ref line vdd_drv
-    }
-    tracks midn 2.1 {
-        a - - b - - sense - - {pass_off release} - - {pass_on sample_b} -
-        {up_gate ref} - {down_gate sample vss} {up_b line}
-    }
-    tracks midp [expr {$leaf(last,midn) + 0.63}] {
-        {up_b hold_gate} release sample hold_d - down_gate - up_gate -
-        {pass_on sample_b} - - pass_off - - sense - - b - - a
-    }
-    tracks top [expr {[prow 2.5] + 0.3}] {
-        {up_gate hold_src} - {down_gate sample} - {up_b line} {up_low release_s1}
-        {d_s1 release_s2} {d_s2 sample_b} sense hold_gate release hold_d vdd
-        vdd_drv
-    }
-
-    # gate logic, inputs kept together at the pins
-    tap ptap vss
-    device xmnl up_low up_gate vss
-    device xmnu up_gate up_b vss
-    device xmnd1 down_gate pass_on vss
-    device xmna1 up_b pass_off up_s1
-    device xmht3 hold_t2 pass_off vss
-    device xmna2 up_s1 sense up_s2
-    device xmna3 up_s2 b up_s3
-    device xmnd2 down_gate b vss
-    device xmht2 hold_t1 b hold_t2
-    device xmna4 up_s3 a vss
-    device xmnd3 down_gate a vss
-    device xmht1 hold_s a hold_t1
-
-    # pull-down and pull-up
-    device xmrn2 release down_gate vss
-    device xmnpd line down_gate vss
-    device xmnpu vdd_drv up_gate line
-    tap ptap vss
-
-    # release, sample and hold
-    device xmrn1 release up_gate vss
-    device xmrn3 release sense vss
-    device xmsn sample release vss
-    device xmcn sample_b sample vss
-    device xms line sample ref
-    device xmsd ref sample_b ref
-    device xmsl ref vss vss
-    device xmha hold_d line hold_s
-    device xmhb hold_gate ref hold_s
-    tap ptap vss
-
-    well_begin
-    tap ntap vdd
-    device xmpl up_low up_gate vdd
-    device xmpu up_gate up_b vdd
-    device xmpd1 d_s1 pass_on vdd
-    device xmpa1 up_b pass_off vdd
-    device xmpa2 up_b sense vdd
-    device xmpa3 up_b b vdd
-    device xmpd2 d_s2 b d_s1
-    device xmps sense b vdd
-    device xmpa4 up_b a vdd
-    device xmpd3 down_gate a d_s2
-    well_end 1.5 1.6
-
-    # the hold well is on vdd_drv, apart from the vdd wells
-    space p 1.5
-    well_begin
-    device xmhu1 hold_gate a vdd_drv
-    device xmhu2 hold_gate b vdd_drv
-    device xmhu3 hold_gate pass_off vdd_drv
-    device xmhp hold_d sample_b hold_gate
-    device xmhm hold_gate hold_d vdd_drv
-    device xmhl hold_d hold_d vdd_drv
-    device xmhs hold_src sample vdd_drv
-    device xmh line hold_gate hold_src
-    tap ntap vdd_drv
-    well_end 1.5 1.6
-
-    space p 1.5
-    well_begin
-    device xmrp1 release_s1 down_gate vdd
-    device xmrp2 release_s2 sense release_s1
-    device xmrp3 release up_gate release_s2
-    device xmsp sample release vdd
-    device xmcp sample_b sample vdd
-    tap ntap vdd
-    well_end 1.5 1.6
-    row_end
-
-    # join the channels of each net
-    jumper up_gate xmnl g
-    jumper up_b xmnu g
-    jumper down_gate xmnd2 d
-    jumper release xmrn1 d
-    jumper sample xmsn d
-    jumper sample_b xmcn d
-    jumper sense xmps d
-    jumper line xms d
-    jumper ref xmsd d
-    jumper vss xmsl s
-    jumper hold_d xmha d
-    jumper hold_gate xmhb d
-    jumper vdd_drv xmnpu d
-    jumper pass_on xmnd1 g
-    jumper pass_off xmht3 g
-    jumper b xmht2 g
-    jumper a xmna4 g
-
-    # hold reference
-    mim xc5 [lindex [size xc5] 0] bot ref $leaf(term,xmsd,d) right bot $leaf(term,xmsl,s)
-
-    pin up_low left {bot top}
-    pin_skip left
-    pin pass_on left midn
-    pin_skip left
-    pin pass_off left midn
-    pin_skip left
-    pin a left midn
-    pin_skip left
-    pin b left midn
-    pin_skip left
-    pin sense left midn
-    pin line left bot
-    pin vdd_drv left top
-    pin vdd left top
-    pin vss left bot
-    leaf_end
-}
-
-# Pulse generator, each inverter's NMOS under its PMOS
-proc draw_pulse_gen {} {
-    global leaf
-    read_netlist pulse_gen
-    leaf_begin pulse_gen
-    tracks bot -0.3 {
-        dd_b - dd_del_b - {dd_del pass_on_b} - {window pass_on} - pass_off - vss
-        {window_s1 window_s2 e_s1 e_s3} e_s2 d
-    }
-    tracks midn 2.1 {
-        {d up_low_n} - dd_b - dd_del_b - dd_del - pass_on - {delay_1 window}
-        {vss pass_on_b} up_low_p - rc_en
-    }
-    tracks midp [expr {$leaf(last,midn) + 0.63}] {
-        {dd_b up_low_p} - {dd_del_b up_low_n} - {delay_1 window rc_en} -
-        {dd_del pass_on} - {d pass_on_b}
-    }
-    tracks top [expr {[prow 1.6] + 0.3}] {
-        {dd_b pass_on_b} - {dd_del_b pass_on} - dd_del - window - pass_off vdd
-        window_s3
-    }
-
-    # input buffer and share window delay
-    tap ptap vss
-    well_begin
-    tap ntap vdd
-    align
-    lassign [size xr1] width length
-    resistor xr1 $width $length delay_1 d
-    align
-    device xmnb1 dd_b d vss
-    device xmpb1 dd_b d vdd
-    align
-    device xmnd2 dd_del_b delay_1 vss
-    device xmpd2 dd_del_b delay_1 vdd
-    align
-    device xmnd3 dd_del dd_del_b vss
-    device xmpd3 dd_del dd_del_b vdd
-    align
-
-    # window gate
-    device xmnw1 window d window_s1
-    device xmnw2 window_s1 dd_del vss
-    device xmnw3 window dd_b window_s2
-    device xmnw4 window_s2 dd_del_b vss
-    device xmpw1 window_s3 d vdd
-    device xmpw2 window_s3 dd_del vdd
-    device xmpw3 window dd_b window_s3
-    device xmpw4 window dd_del_b window_s3
-    align
-
-    # pass-gate drive
-    device xmne1 pass_on_b window e_s1
-    device xmne3 e_s1 up_low_p e_s2
-    device xmne4 e_s2 up_low_n e_s3
-    device xmne2 e_s3 rc_en vss
-    device xmpe1 pass_on_b window vdd
-    device xmpe3 pass_on_b up_low_p vdd
-    device xmpe4 pass_on_b up_low_n vdd
-    device xmpe2 pass_on_b rc_en vdd
-    align
-    device xmng pass_on pass_on_b vss
-    device xmpg pass_on pass_on_b vdd
-    align
-    device xmnf pass_off pass_on vss
-    device xmpf pass_off pass_on vdd
-    tap ptap vss
-    tap ntap vdd
-    well_end 1.6 1.6
-    row_end
-
-    # join the channels of each net
-    jumper dd_b xmnb1 d
-    jumper dd_del_b xmnd2 d
-    jumper dd_del xmnd3 d
-    jumper window xmnw3 d
-    jumper pass_on_b xmne1 d
-    jumper pass_on xmng d
-    jumper delay_1 xr1 r1
-    jumper vss xmnb1 s
-    jumper d xmnw1 g
-    jumper up_low_p xmne3 g
-    jumper up_low_n xmne4 g
-    jumper rc_en xmne2 g
-
-    # share window capacitor
-    mim xc1 [lindex [size xc1] 0] midn delay_1 $leaf(term,xr1,r1) right midn $leaf(term,xmnb1,s)
-
-    pin d left midn
-    pin_skip left
-    pin dd_del left midn
-    pin_skip left
-    pin up_low_p left midn
-    pin_skip left
-    pin pass_on left midn
-    pin_skip left
-    pin pass_off left bot
-    pin rc_en left midn
-    pin vdd left top
-    pin vss left bot
-    pin dd_b right midn
-    pin_skip right
-    pin dd_del_b right midn
-    pin_skip right
-    pin up_low_n right midn
-    pin_skip right
-    pin pass_on right midn
-    pin_skip right
-    pin pass_off right {bot top}
-    leaf_end
-}
-
-# Place a leaf, mirrored about its own x = 0 when asked
-proc place {leafname inst x y {mirror 0}} {
-    global placed
-    if {$mirror} {
-        getcell $leafname h child 0 0 parent $x $y
-    } else {
-        getcell $leafname child 0 0 parent $x $y
-    }
-    identify $inst
-    select clear
-    set placed($inst) [list $leafname $x $y [expr {$mirror ? -1 : 1}]]
-}
-
-# Give the top-level place of a leaf pin
-proc pin_at {inst net} {
-    global placed pins
-    lassign $placed($inst) leafname x0 y0 sign
-    lassign $pins($leafname,$net) x y
-    return [list [grid [expr {$x0 + $sign * $x}]] [grid [expr {$y0 + $y}]]]
-}
-
-# Run a Metal4 riser with a via to Metal3 at each end
-proc riser {x y1 y2} {
-    vwire metal4 $x [expr {min($y1, $y2) - 0.15}] [expr {max($y1, $y2) + 0.15}]
-    via via3 $x $y1
-    via via3 $x $y2
-}
-
-# Run a Metal3 line along a channel and return its left end
-proc run {y x1 x2} {
-    set left [expr {min($x1, $x2) - 0.15}]
-    hwire metal3 $y $left [expr {max($x1, $x2) + 0.15}]
-    return $left
-}
-
-# Take a leaf pin up or down to a channel line
-proc drop {inst net y} {
-    lassign [pin_at $inst $net] x ypin
-    riser $x $ypin $y
-    return $x
-}
-
-# Join two leaf pins, with a Metal4 riser on the first pin column and a
-# Metal5 run at the height of the second pin
-proc link {from_inst from_net to_inst to_net} {
-    lassign [pin_at $from_inst $from_net] xf yf
-    lassign [pin_at $to_inst $to_net] xt yt
-    vwire metal4 $xf [expr {min($yf, $yt) - 0.15}] [expr {max($yf, $yt) + 0.15}]
-    via via4 $xf $yt
-    via via4 $xt $yt
-    hwire metal5 $yt [expr {min($xf, $xt) - 0.15}] [expr {max($xf, $xt) + 0.15}]
-}
-
-# Transmitter core
-proc draw_txcore {} {
-    global pins pitch
-
-    cellname create txcore
-    load txcore
-
-    # pulse generator in the middle, its outputs facing the drivers
-    set width [expr {$pins(pulse_gen,right) - $pins(pulse_gen,left)}]
-    set pulse_x [expr {-$width / 2.0 - $pins(pulse_gen,left)}]
-    place pulse_gen xpulse $pulse_x 0
-
-    # sensing inverters and drivers, mirrored about the centre line
-    set sense_x [expr {$width / 2.0 + 2 * $pitch - $pins(sense_inv,left)}]
-    set driver_x [expr {$sense_x + $pins(sense_inv,right) + 2 * $pitch - $pins(driver,left)}]
-    place sense_inv xsense_n $sense_x 0
-    place sense_inv xsense_p [expr {-$sense_x}] 0 1
-    place driver xdrv_n $driver_x 0
-    place driver xdrv_p [expr {-$driver_x}] 0 1
-
-    # pass-gate halves under the pulse generator, their gate tracks meeting
-    # on the centre line as one strap
-    set on_y [expr {$pins(pulse_gen,bottom) - 0.5}]
-    set pass_y [expr {$on_y - 0.5 - $pins(pass_gate,top)}]
-    set pass_x [expr {-$pins(pass_gate,left)}]
-    place pass_gate xpass_b $pass_x $pass_y
-    place pass_gate xpass_a [expr {-$pass_x}] $pass_y 1
-
-    # driver inputs and sense outputs across on Metal5, over the sensing
-    # inverters
-    foreach {from to} {
-        xpulse.d xdrv_p.a xpulse.dd_del xdrv_p.b xpulse.up_low_p xdrv_p.up_low
-        xpulse.pass_on xdrv_p.pass_on xpulse.pass_off xdrv_p.pass_off
-        xsense_p.sense xdrv_p.sense
-        xpulse.dd_b xdrv_n.a xpulse.dd_del_b xdrv_n.b xpulse.up_low_n xdrv_n.up_low
-        xpulse.pass_on:right xdrv_n.pass_on xpulse.pass_off:right xdrv_n.pass_off
-        xsense_n.sense xdrv_n.sense
-    } {
-        link {*}[split $from .] {*}[split $to .]
-    }
-
-    # pass_on down the centre line onto the shared gate strap
-    lassign [pin_at xpass_b pass_on] xstrap ystrap
-    run $on_y [drop xpulse pass_on:right $on_y] $xstrap
-    riser $xstrap $ystrap $on_y
-
-    # lines: each near end joins its driver, sensing inverter and both
-    # pass-gate halves, and leaves on Metal4 at the bottom edge
-    set low [tcl::mathfunc::min $pins(driver,bottom) $pins(sense_inv,bottom) \
-        [expr {$pass_y + $pins(pass_gate,bottom)}]]
-    set line_y(line_n) [expr {$low - 0.6}]
-    set line_y(line_p) [expr {$line_y(line_n) - $pitch}]
-    set vss_y [expr {$line_y(line_p) - 2 * $pitch}]
-    set bottom [expr {$vss_y - 1.0}]
-    foreach {net drv sense own other} {
-        line_n xdrv_n xsense_n xpass_b xpass_a
-        line_p xdrv_p xsense_p xpass_a xpass_b
-    } {
-        set y $line_y($net)
-        lassign [pin_at $drv line] xd yd
-        vwire metal4 $xd $bottom [expr {$yd + 0.15}]
-        via via3 $xd $y
-        drop $sense line $y
-        drop $own line_p $y
-        run $y [drop $other line_n $y] $xd
-        tag metal4 $xd [expr {$bottom + 0.1}] $net [expr {$net eq "line_p" ? 3 : 4}]
-    }
-
-    # vss along the bottom
-    set xs {}
-    foreach inst {xpulse xdrv_n xdrv_p xsense_n xsense_p xpass_a xpass_b} {
-        lappend xs [drop $inst vss $vss_y]
-    }
-    set left [run $vss_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    tag metal3 [expr {$left + 0.025}] $vss_y vss 7
-
-    # vdd_tx and vdd_drv along the top
-    set high [tcl::mathfunc::max $pins(driver,top) $pins(sense_inv,top) $pins(pulse_gen,top)]
-    set vdd_y [expr {$high + 0.6}]
-    set drv_y [expr {$vdd_y + $pitch}]
-    set xs {}
-    foreach inst {xpulse xdrv_n xdrv_p xsense_n xsense_p} {
-        lappend xs [drop $inst vdd $vdd_y]
-    }
-    set left [run $vdd_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    tag metal3 [expr {$left + 0.025}] $vdd_y vdd_tx 6
-    set xs {}
-    foreach inst {xdrv_n xdrv_p} {
-        lappend xs [drop $inst vdd_drv $drv_y]
-    }
-    set left [run $drv_y {*}$xs]
-    tag metal3 [expr {$left + 0.025}] $drv_y vdd_drv 5
-
-    # inputs labelled on their pin columns, which stay short
-    set index 1
-    foreach net {d rc_en} {
-        lassign [pin_at xpulse $net] x y
-        vwire metal4 $x [expr {$y - 0.4}] [expr {$y + 0.4}]
-        tag metal4 $x [expr {$y - 0.3}] $net $index
-        incr index
     }
 }
 
-# Draw the leaves, then the core
-draw_sense_inv
-draw_pass_gate
-draw_driver
-draw_pulse_gen
-draw_txcore
+# Stacks of each tier, lowest first. A stack is its well, its NMOS row and
+# its PMOS row, diffusion and device entries in turn, in the leaf's own
+# names. A riser entry gives the distance of its corridor from the centre
+# line and the nets that rise there. The halves are written for the line_n
+# side from the centre outwards, the centre from left to right.
+set tiers {
+    pulse {
+        centre {
+            {vdd_tx {dd_del xmnd3 vss xmnd2 dd_del_b} {dd_del xmpd3 vdd_tx xmpd2 dd_del_b}}
+            {vdd_tx {window_s3 xmnw2 window xmnw1 window_s3 xmnw3 vss xmnw4 window_s3}
+                {window_supply_fall xmpw3 ~window_s2 xmpw4 window xmpw2 ~window_s1 xmpw1 window_supply_rise}}
+            {vdd_tx {dd_b xmnb1 vss} {dd_b xmpb1 vdd_tx}}
+            {riser 2.06 {window_supply_fall dd_del d} 1.2}
+            {centre riser pass_on}
+            {riser 2.06 {dd_b dd_del_b window_supply_rise} 1.2}
+            {vdd_tx {window xmnt pass_on xmno vss} {window xmpt pass_on . .}}
+            {vdd_tx {vss xmnr1 rc_en_b} {vdd_tx xmpr1 rc_en_b}}
+        }
+        half {}
+    }
+    logic {
+        centre {
+            {centre tap pass_on}
+            {vdd_tx {vss xmnf pass_off} {vdd_tx xmpf pass_off}}
+        }
+        half {
+            {riser 2.06 {a b window_supply} 1.2}
+            {vdd_tx {vss xmnx up_gate . .} {vdd_tx xmpg window_supply xmpg vdd_tx}}
+            {vdd_tx {up_b xmna2 ~up_s2 xmna3 ~up_s3 xmna4 vss} {. . pass_off xmpd2 ~d_s2 xmpd3 down_gate}}
+            {vdd_tx {. . down_gate xmnd2 vss xmnd3 down_gate . .}
+                {sense xmps vdd_tx xmpa3 up_b xmpa4 vdd_tx xmpa2 up_b}}
+            {riser 11.89 {down_gate sense}}
+            {vdd_tx {vss xmnu up_gate xmnu vss} {pass_off xmpu up_gate xmpu pass_off}}
+            {riser 16.56 {up_gate}}
+            {vdd_drv {vss xmht3 ~hold_t2 xmht2 ~hold_t1 xmht1 hold_s}
+                {vdd_drv xmhu3 hold_gate xmhu2 vdd_drv xmhu1 hold_gate}}
+            {riser 26.92 {hold_s hold_gate}}
+        }
+    }
+    line {
+        centre {
+            {- {pass.line_p pass.xmn1 pass.line_n pass.xmn1 pass.line_p}}
+            {centre riser pass_on}
+            {- {pass.line_p pass.xmn1 pass.line_n pass.xmn1 pass.line_p}}
+        }
+        half {
+            {riser 11.89 {down_gate sense}}
+            {vdd_tx {vss sense.xmn1 sense sense.xmn1 vss} {vdd_tx sense.xmp1 sense . .}}
+            {riser 16.56 {up_gate}}
+            {- {line xmnpd vss xmnpd line xmnpu vdd_drv xmnpu line xmnpu vdd_drv xmnpu line}}
+            {vdd_tx {release xmrn1 vss xmrn3 release xmrn2 vss xmsn sample}
+                {release xmrp3 ~release_s2 xmrp2 ~release_s1 xmrp1 vdd_tx xmsp sample}}
+            {vdd_tx {vss xmcn sample_b} {vdd_tx xmcp sample_b}}
+            {riser 26.92 {hold_s hold_gate}}
+            {vdd_drv {hold_d xmha hold_s xmhb hold_gate . .}
+                {hold_d xmhl vdd_drv+ xmhm hold_gate xmhp hold_d}}
+            {vdd_drv {line xms ref xmsd ref xmsl vss+}
+                {vdd_drv xmhs ~hold_src xmh line . .}}
+            {stack 36.64 {ref}}
+        }
+    }
+}
+# Channel tracks of each tier, counted from the NMOS row. A net reached from
+# the NMOS row in a column where another net comes from the PMOS row lies at
+# least two tracks below it, and the two halves use one table.
+set tracks {
+    pulse {d 0 dd_b 2 dd_del 3 dd_del_b 7 pass_on 3 rc_en 0 delay_1 0 rc_en_b 2
+        window 4 window_s3 1 window_supply_n 5 window_supply_p 6}
+    logic {d 0 dd_b 1 sense 2 dd_del 4 dd_del_b 4 up_gate 3 pass_on 3 up_b 5 window_supply_n 5 window_supply_p 5 pass_off 6 hold_gate 6 hold_s 0 down_gate 0}
+    line {line_n 4 line_p 5 pass_on 0 sense 1 vdd_drv 6 vss 0 down_gate 0 hold_d 7 hold_gate 3
+        hold_s 2 ref 2 release 3 sample 0 sample_b 1 up_gate 2}
+}
+set sides {
+    right {main xdrv_n sense xsense_n pass xpass_b}
+    left {main xdrv_p sense xsense_p pass xpass_a}
+}
+
+# Place a tier: the centre outwards from the centre line, then the halves
+proc place_tier {stacks} {
+    global sides stack_gap tier start well_x half
+    set context {main xpulse pass xpass_a}
+    set marker [lsearch -index 0 [dict get $stacks centre] centre]
+    lassign [lindex [dict get $stacks centre] $marker] - kind net
+    set gap [expr {$kind eq "" ? $stack_gap / 2.0 : 0.41}]
+    set left [mirror [place_stacks $context [leftwards [lrange [dict get $stacks centre] 0 $marker-1]] $gap]]
+    set right [place_stacks [dict replace $context pass xpass_b] [lrange [dict get $stacks centre] $marker+1 end] $gap]
+    set columns [concat [lindex $left 0] [lindex $right 0]]
+    set risers [concat [lindex $left 1] [lindex $right 1] [expr {$kind eq "" ? "" : [list [list 0.0 $net $kind]]}]]
+    set xs [lmap item [lsearch -all -inline -not [concat $columns $risers] end] {expr {abs([lindex $item 0])}}]
+    set start($tier) [expr {[tcl::mathfunc::max 0 {*}$xs] + $stack_gap}]
+    set well_x($tier) [tcl::mathfunc::max -1e9 {*}[lmap column [lsearch -all -inline -not $columns end] {
+        expr {[lindex $column 4] eq "-" ? -1e9 : abs([lindex $column 0])}}]]
+    foreach side {right left} {
+        set half($tier,$side) [place_stacks [dict get $sides $side] [dict get $stacks half] \
+            $start($tier) vdd_tx $well_x($tier)]
+    }
+    return [list $columns $risers]
+}
+
+# Place the tiers
+read_core
+cellname create txcore
+load txcore
+set order [dict keys $tiers]
+foreach {tier stacks} $tiers {
+    set placed($tier) [place_tier $stacks]
+}
+set strip {0 0}
+foreach {tier stacks} $tiers {
+    lassign [mirror $half($tier,left)] left_columns left_risers
+    set columns($tier) [concat $left_columns [lindex $placed($tier) 0] [lindex $half($tier,right) 0]]
+    set risers($tier) [concat $left_risers [lindex $placed($tier) 1] [lindex $half($tier,right) 1]]
+    foreach item [lsearch -all -inline -not [concat $columns($tier) $risers($tier)] end] {
+        set strip [list [expr {min([lindex $strip 0], [lindex $item 0] - 1.2)}] \
+            [expr {max([lindex $strip 1], [lindex $item 0] + 1.2)}]]
+    }
+}
+
+# Check every device placed and every corridor with one net from its lowest
+# tier to its highest
+foreach {tier stacks} $tiers {
+    check_stacks $columns($tier)
+    foreach riser $risers($tier) {
+        lassign $riser x net kind
+        if {$kind eq "stack"} {
+            set stack_x($net) $x
+        } else {
+            lappend corridor_at($x) [list [lsearch $order $tier] $net $kind]
+        }
+    }
+}
+foreach {x entries} [array get corridor_at] {
+    set entries [lsort -index 0 -integer $entries]
+    set kinds [lmap entry $entries {lindex $entry 2}]
+    if {[llength [lsort -unique [lmap entry $entries {lindex $entry 1}]]] != 1
+        || [lindex $kinds 0] ne "riser" || [lindex $kinds end] ne "riser" || [llength [lsearch -all $kinds riser]] != 2} {
+        error "the corridor at x = $x carries $entries"
+    }
+    set corridor_at($x) $entries
+}
+foreach {inst entry} [array get instance] {
+    foreach key [array names device [lindex $entry 0],xm*] {
+        if {![info exists fingers($inst.[lindex [split $key ,] 1])]} {
+            error "$inst.[lindex [split $key ,] 1] is not placed"
+        }
+    }
+}
+
+# Terminals and tracks of each tier, with the corridors, the resistor ends
+# and the capacitor stacks
+set tier pulse
+set delay_x [free_column $columns(pulse) [device_x $columns(pulse) xpulse.xmnd2]]
+set input_x [free_column $columns(pulse) [expr {$delay_x - 1.0}]]
+foreach tier $order {
+    set terminals($tier) {}
+}
+lappend terminals(pulse) [list xpulse/delay_1 $delay_x n] [list d $input_x n]
+foreach {x entries} [array get corridor_at] {
+    foreach entry $entries side [lreplace [lrepeat [llength $entries] n] 0 0 p] {
+        if {[lindex $entry 2] ne "through"} {
+            lappend terminals([lindex $order [lindex $entry 0]]) [list [lindex $entry 1] $x $side]
+        }
+    }
+}
+set y 0.0
+foreach {tier stacks} $tiers {
+    collect_terminals $columns($tier)
+    foreach riser [lsearch -all -inline -index 2 $risers($tier) stack] {
+        lappend terminals($tier) [list [lindex $riser 1] [lindex $riser 0] n]
+    }
+    spans
+    set yp($tier) [expr {0.30 + [tcl::mathfunc::max {*}[dict values [dict get $tracks $tier]]] * $track_pitch + 0.30}]
+    set rail_y($tier,n) [expr {-[dict get $widest $tier n] - 0.6}]
+    set rail_y($tier,p) [expr {$yp($tier) + [dict get $widest $tier p] + 0.6}]
+    set base($tier) [expr {$y - $rail_y($tier,n)}]
+    set y [expr {$base($tier) + $rail_y($tier,p) + 1.0}]
+}
+
+# Draw each tier
+foreach {tier stacks} $tiers {
+    set y_offset $base($tier)
+    draw_columns $columns($tier)
+    draw_tracks
+    draw_supplies $columns($tier)
+}
+
+# Corridors from the lowest tier of each net to its highest
+set y_offset 0.0
+foreach {x entries} [array get corridor_at] {
+    set net [lindex $entries 0 1]
+    set ys [lmap entry [lsearch -all -inline -not -index 2 $entries through] {
+        set tier [lindex $order [lindex $entry 0]]
+        expr {$base($tier) + [track_y $net]}
+    }]
+    rect metal2 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.145}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.145}]
+    foreach y $ys entry [lsearch -all -inline -not -index 2 $entries through] {
+        set tier [lindex $order [lindex $entry 0]]
+        square [track_via $net] $x $y
+    }
+}
+
+# Resistor and capacitors
+set tier pulse
+set y_offset $base(pulse)
+resistor [device_values {main xpulse} xr1] $input_x d $delay_x xpulse/delay_1
+mim xc1 [dict get [device_values {main xpulse} xc1] w] xpulse/delay_1 $delay_x left
+set tier line
+set y_offset $base(line)
+foreach side {n p} direction {left right} {
+    mim xc5_$side [dict get [device_values [list main xdrv_$side] xc5] w] xdrv_$side/ref $stack_x(xdrv_$side/ref) $direction
+}
+
+# Join the supplies of the tiers at the ends of the strip
+set y_offset 0.0
+lassign $strip left right
+foreach {x net row via shift} [list [expr {$left + 0.25}] vss n via1 0.0 [expr {$left + 0.7}] vdd_tx p via2 0.0 \
+    [expr {$right - 0.25}] vdd_drv p via2 -0.8] {
+    set ys [lmap tier $order {expr {$base($tier) + $rail_y($tier,$row) + $shift}}]
+    rect metal2 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.15}]
+    foreach y $ys {
+        square $via $x $y
+    }
+}
+
+# Label the ports
+set tier pulse
+set y_offset $base(pulse)
+port_label metal1 [expr {$left + 0.5}] $rail_y(pulse,n) vss 7
+port_label metal3 [expr {$left + 0.5}] $rail_y(pulse,p) vdd_tx 6
+port_label metal3 [expr {$left + 0.5}] [expr {$rail_y(pulse,p) - 0.8}] vdd_drv 5
+foreach net {d rc_en line_p line_n} index {1 2 3 4} tier {pulse pulse line line} {
+    set y_offset $base($tier)
+    port_label metal1 [lindex $span($tier,$net) 0] [track_y $net] $net $index
+}
 
 # Write the GDS
-load txcore
 select top cell
 puts "txcore: [box values] um"
 gds write [file join $outdir txcore.magic.gds]
-puts "wrote [file join $outdir txcore.magic.gds]"
 quit -noprompt

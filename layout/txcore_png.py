@@ -12,7 +12,8 @@ view.load_layout(source, True)
 view.load_layer_props(pdk_root + tech)
 view.max_hier()
 view.zoom_fit()
-view.save_image(target, 1200, 400)
+box = view.active_cellview().cell.dbbox()
+view.save_image(target, 900, round(900 * box.height() / box.width()))
 print(f"wrote {target}")
 
 # Mark the picture as generated, in a PNG text chunk after the header

@@ -504,13 +504,14 @@ proc linkmeas::startup {wave cases {window 40e-9}} {
     return $result
 }
 
-# Split the delay of every transition into the four stages of the link:
-# d to share start, share start to pull-up on, pull-up on to far-end
-# crossing, and far-end crossing to rxout. The worst of each stage is
-# returned in ns.
+# Split the delay of every transition into the five stages of the link:
+# d to share start, the share window, share end to pull-up on, pull-up on
+# to far-end crossing, and far-end crossing to rxout. The worst of each
+# stage is returned in ns, with the best receiver stage and the mean window
+# of rising and falling edges after a run and of edges after a single bit.
 proc linkmeas::stages {wave bits warmup period} {
     set count [llength $bits]
-    if {$warmup < 1 || $warmup >= $count} {
+    if {$warmup < 2 || $warmup >= $count} {
         fail "warm-up of $warmup bits leaves no measured transition in $count bits"
     }
 
@@ -537,7 +538,11 @@ proc linkmeas::stages {wave bits warmup period} {
         fail "clk never rises through vdd/2"
     }
 
-    set worst [dict create share -Inf pullup -Inf far -Inf rx -Inf]
+    set worst [dict create share -Inf window -Inf close -Inf far -Inf rx -Inf]
+    set best_rx Inf
+    foreach kind {rise fall single} {
+        set windows($kind) {}
+    }
     set transitions 0
     for {set k $warmup} {$k < $count} {incr k} {
         set bit [lindex $bits $k]
@@ -560,6 +565,10 @@ proc linkmeas::stages {wave bits warmup period} {
         if {$share eq ""} {
             fail "pass_on does not rise within a bit of the d edge of bit $k"
         }
+        set share_end [next_crossing $share_edges -1 $share $limit]
+        if {$share_end eq ""} {
+            fail "pass_on does not fall within a bit of the d edge of bit $k"
+        }
         set pullup [next_crossing $edges($bit) 1 $input $limit]
         if {$pullup eq ""} {
             fail "the pull-up gate of line $line does not rise within a bit of the d edge of bit $k"
@@ -574,11 +583,23 @@ proc linkmeas::stages {wave bits warmup period} {
         }
 
         # keep the worst of each stage
-        foreach {name value} [list share [expr {$share - $input}] pullup [expr {$pullup - $share}] \
-                far [expr {$far - $pullup}] rx [expr {$output - $far}]] {
+        set window [expr {$share_end - $share}]
+        foreach {name value} [list share [expr {$share - $input}] window $window \
+                close [expr {$pullup - $share_end}] far [expr {$far - $pullup}] \
+                rx [expr {$output - $far}]] {
             if {$value > [dict get $worst $name]} {
                 dict set worst $name $value
             }
+        }
+        set best_rx [expr {min($best_rx, $output - $far)}]
+
+        # sort the window by the run before the edge
+        if {[lindex $bits $k-1] != [lindex $bits $k-2]} {
+            lappend windows(single) $window
+        } elseif {$bit} {
+            lappend windows(rise) $window
+        } else {
+            lappend windows(fall) $window
         }
     }
     if {$transitions == 0} {
@@ -589,5 +610,16 @@ proc linkmeas::stages {wave bits warmup period} {
     dict for {name value} $worst {
         dict set result stage_${name}_ns [expr {$value * 1e9}]
     }
+    dict set result stage_rx_min_ns [expr {$best_rx * 1e9}]
+    set means {}
+    foreach kind {rise fall single} what {"rising edge after a run" "falling edge after a run" "edge after a single bit"} {
+        if {[llength $windows($kind)] == 0} {
+            fail "the measured bits hold no $what, so its window is not measured"
+        }
+        set mean [expr {[tcl::mathop::+ {*}$windows($kind)] / [llength $windows($kind)]}]
+        dict set result window_${kind}_ns [expr {$mean * 1e9}]
+        lappend means $mean
+    }
+    dict set result window_spread_pct [expr {100.0 * ([tcl::mathfunc::max {*}$means] / [tcl::mathfunc::min {*}$means] - 1.0)}]
     return $result
 }

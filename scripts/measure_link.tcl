@@ -84,8 +84,9 @@ proc main {arguments} {
     if {[dict exists $given --stages] && [dict get $given --stages] eq "yes"} {
         set stages [linkmeas::stages $wave $bits $warmup $period]
         puts "measure_link: stages of [dict get $stages transitions] transitions"
-        foreach name {share pullup far rx} {
-            puts [format "stage_%s_ns = %.5g" $name [dict get $stages stage_${name}_ns]]
+        foreach name {stage_share_ns stage_window_ns stage_close_ns stage_far_ns stage_rx_ns
+                stage_rx_min_ns window_rise_ns window_fall_ns window_single_ns window_spread_pct} {
+            puts [format "%s = %.5g" $name [dict get $stages $name]]
         }
     }
 }

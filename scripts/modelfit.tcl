@@ -324,6 +324,27 @@ proc modelfit::pattern_charges {wave from to bits} {
     return $charges
 }
 
+# Share of the 1010 transistor links: with recycling on, the pull-up
+# supplies only the part of each rise that the share left, so the vdd_drv
+# charge falls by half the share
+proc modelfit::pattern_share {wave from to} {
+    set times [linkmeas::column $wave time]
+    if {[lindex $times end] < $to} {
+        linkmeas::fail "the pattern record ends before [linkmeas::ns $to] ns"
+    }
+    foreach link {on off} {
+        set charge($link) [linkmeas::integral $times [linkmeas::column $wave i_drv_$link] $from $to]
+    }
+    if {!($charge(off) > 0)} {
+        linkmeas::fail "the 1010 link without recycling draws no vdd_drv charge"
+    }
+    set share [expr {2.0 * (1.0 - $charge(on) / $charge(off))}]
+    if {$share < 0 || $share > 1} {
+        linkmeas::fail [format "the share of the 1010 links is %.3f, outside 0 to 1" $share]
+    }
+    return $share
+}
+
 # Saving of recycling against the same circuit without it, %
 proc modelfit::saving {on off} {
     if {!($off > 0)} {

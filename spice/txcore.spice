@@ -2,11 +2,11 @@
 .subckt txcore d rc_en line_p line_n vdd_drv vdd_tx vss
 
 * pulse generator
-xpulse d rc_en up_low_p up_low_n dd_b dd_del dd_del_b pass_on pass_off vdd_tx vss pulse_gen
+xpulse d rc_en window_supply_n window_supply_p dd_b dd_del dd_del_b pass_on pass_off vdd_tx vss pulse_gen
 
 * line drivers
-xdrv_p d dd_del sense_p pass_off pass_on up_low_p line_p vdd_drv vdd_tx vss driver
-xdrv_n dd_b dd_del_b sense_n pass_off pass_on up_low_n line_n vdd_drv vdd_tx vss driver
+xdrv_p d dd_b dd_del sense_p pass_off window_supply_p line_p vdd_drv vdd_tx vss driver
+xdrv_n dd_b d dd_del_b sense_n pass_off window_supply_n line_n vdd_drv vdd_tx vss driver
 
 * swing sensing
 xsense_p line_p sense_p vdd_tx vss sense_inv

@@ -81,7 +81,8 @@ proc link_wave {name args} {
         bits "" period 5e-9 start 5e-9 edge 100e-12 vdd 1.2
         rise 1.1e-9 fall 1.1e-9 flip {} high_p 0.4 high_n 0.4 low 0.0
         i_drv {0 0} i_tx {0 0} i_rx {0 0} drop {} stop "" swap 0
-        share_rise 0.1e-9 share_fall 0.1e-9 pass_width 0.4e-9
+        share_rise 0.1e-9 share_fall 0.1e-9 pass_width 0.15e-9
+        pass_rise "" pass_fall "" pass_single "" pass_stuck 0
         up_rise 0.3e-9 up_fall 0.3e-9 up_off 0.0 swap_up 0
     } $args]
     dict with options {}
@@ -133,8 +134,17 @@ proc link_wave {name args} {
         }
         set launch [expr {$start + $k * $period}]
         set share [expr {$launch + ($bit ? $share_rise : $share_fall)}]
+        set width [expr {$bit ? $pass_rise : $pass_fall}]
+        if {$k >= 2 && [lindex $bits $k-1] != [lindex $bits $k-2]} {
+            set width $pass_single
+        }
+        if {$width eq ""} {
+            set width $pass_width
+        }
         lappend pass_on $share 0 [expr {$share + $edge}] $vdd
-        lappend pass_on [expr {$share + $pass_width}] $vdd [expr {$share + $pass_width + $edge}] 0
+        if {!$pass_stuck} {
+            lappend pass_on [expr {$share + $width}] $vdd [expr {$share + $width + $edge}] 0
+        }
         set on [expr {$launch + ($bit ? $up_rise : $up_fall)}]
         set off [expr {$launch + $up_off}]
         if {$bit} {
@@ -452,45 +462,88 @@ proc stages {wave} {
 
 proc stage_list {result} {
     set values {}
-    foreach name {share pullup far rx} {
+    foreach name {share window close far rx} {
         lappend values [format %.3f [dict get $result stage_${name}_ns]]
     }
     return $values
 }
 
+proc window_list {result} {
+    set values {}
+    foreach name {window_rise_ns window_fall_ns window_single_ns window_spread_pct} {
+        lappend values [format %.3f [dict get $result $name]]
+    }
+    return $values
+}
+
 test stage-8.1 {known stages add up to the delay} -body {
-    # d crosses 0.05 ns after the launch, pass_on 0.15 ns, the pull-up
-    # gate 0.35 ns, the far ends 0.525 ns and rxout 1.15 ns.
+    # d crosses 0.05 ns after the launch, pass_on rises at 0.15 ns and
+    # falls at 0.3 ns, the pull-up gate rises at 0.35 ns, the far ends
+    # cross at 0.525 ns and rxout at 1.15 ns.
     lassign [measure --wave [link_wave stages_known] --stages yes] code output
-    list $code [figure $output stage_share_ns] [figure $output stage_pullup_ns] \
-        [figure $output stage_far_ns] [figure $output stage_rx_ns] [figure $output delay_ns]
-} -result {0 0.1 0.2 0.175 0.625 1.1}
+    list $code [figure $output stage_share_ns] [figure $output stage_window_ns] \
+        [figure $output stage_close_ns] [figure $output stage_far_ns] \
+        [figure $output stage_rx_ns] [figure $output stage_rx_min_ns] [figure $output delay_ns]
+} -result {0 0.1 0.15 0.05 0.175 0.625 0.625 1.1}
 
 test stage-8.2 {a late share on rising edges is the worst} -body {
     # The pull-up gates keep their times, so the other edge sets the
-    # worst pull-up stage.
+    # worst close stage.
     stage_list [stages [link_wave share_rising share_rise 0.2e-9 share_fall 0.1e-9]]
-} -result {0.200 0.200 0.175 0.625}
+} -result {0.200 0.150 0.050 0.175 0.625}
 
 test stage-8.3 {a late share on falling edges is the worst} -body {
     stage_list [stages [link_wave share_falling share_rise 0.1e-9 share_fall 0.2e-9]]
-} -result {0.200 0.200 0.175 0.625}
+} -result {0.200 0.150 0.050 0.175 0.625}
 
 test stage-8.4 {a late pull-up of line p is the worst} -body {
     stage_list [stages [link_wave up_rising up_rise 0.4e-9 up_fall 0.3e-9]]
-} -result {0.100 0.300 0.175 0.625}
+} -result {0.100 0.150 0.150 0.175 0.625}
 
 test stage-8.5 {a late pull-up of line n is the worst} -body {
     stage_list [stages [link_wave up_falling up_rise 0.3e-9 up_fall 0.4e-9]]
-} -result {0.100 0.300 0.175 0.625}
+} -result {0.100 0.150 0.150 0.175 0.625}
 
 test stage-8.6 {a slow falling rxout is the worst receiver stage} -body {
-    stage_list [stages [link_wave rx_falling rise 1.1e-9 fall 1.3e-9]]
-} -result {0.100 0.200 0.175 0.825}
+    set result [stages [link_wave rx_falling rise 1.1e-9 fall 1.3e-9]]
+    list {*}[stage_list $result] [format %.3f [dict get $result stage_rx_min_ns]]
+} -result {0.100 0.150 0.050 0.175 0.825 0.625}
 
 test stage-8.7 {a slow rising rxout is the worst receiver stage} -body {
-    stage_list [stages [link_wave rx_rising rise 1.3e-9 fall 1.1e-9]]
-} -result {0.100 0.200 0.175 0.825}
+    set result [stages [link_wave rx_rising rise 1.3e-9 fall 1.1e-9]]
+    list {*}[stage_list $result] [format %.3f [dict get $result stage_rx_min_ns]]
+} -result {0.100 0.150 0.050 0.175 0.825 0.625}
+
+test stage-8.15 {windows are sorted by edge and by the run before it} -body {
+    window_list [stages [link_wave window_kinds pass_rise 0.2e-9 pass_fall 0.15e-9 pass_single 0.1e-9]]
+} -result {0.200 0.150 0.100 100.000}
+
+test stage-8.16 {a long window after a single bit is the worst} -body {
+    set result [stages [link_wave window_single pass_rise 0.1e-9 pass_fall 0.15e-9 pass_single 0.2e-9]]
+    list {*}[window_list $result] [format %.3f [dict get $result stage_window_ns]]
+} -result {0.100 0.150 0.200 100.000 0.200}
+
+test stage-8.17 {a long falling window is the worst} -body {
+    set result [stages [link_wave window_fall pass_rise 0.15e-9 pass_fall 0.3e-9 pass_single 0.15e-9]]
+    list {*}[window_list $result] [format %.3f [dict get $result stage_window_ns]] \
+        [format %.3f [dict get $result stage_close_ns]]
+} -result {0.150 0.300 0.150 100.000 0.300 0.050}
+
+test stage-8.18 {a share that never ends fails} -body {
+    lassign [measure --wave [link_wave pass_stuck pass_stuck 1] --stages yes] code output
+    list $code [regexp {pass_on does not fall within a bit} $output]
+} -result {1 1}
+
+test stage-8.19 {a record without single bits fails} -body {
+    set bits [lrepeat 40 0 0 1 1]
+    set wave [linkmeas::read_wave [link_wave runs_only bits $bits]]
+    list [catch {linkmeas::stages $wave $bits 8 5e-9} message] [regexp {no edge after a single bit} $message]
+} -result {1 1}
+
+test stage-8.20 {a warm-up of one bit fails} -body {
+    set wave [linkmeas::read_wave [link_wave short_warmup]]
+    list [catch {linkmeas::stages $wave [prbs_bits] 1 5e-9} message] [regexp {warm-up of 1 bits} $message]
+} -result {1 1}
 
 test stage-8.8 {pull-up gates of the wrong lines fail} -body {
     lassign [measure --wave [link_wave up_swapped swap_up 1] --stages yes] code output

@@ -509,6 +509,39 @@ test pattern-9.10 {a record cut short fails} -body {
         i_on [lrepeat [llength $times] 1e-3] i_off [lrepeat [llength $times] 1e-3]]] 20e-9 120e-9 20
 } -returnCodes error -result {the pattern record ends before 120 ns}
 
+# share from the 1010 transistor links
+proc share_wave {on off {stop 120e-9}} {
+    set times [grid $stop]
+    return [wave [dict create time $times i_drv_on [lrepeat [llength $times] $on] \
+        i_drv_off [lrepeat [llength $times] $off]]]
+}
+
+test pattern-9.11 {the pull-up charge saved is half the share} -body {
+    format %.4f [modelfit::pattern_share [share_wave 0.7e-3 1.0e-3] 20e-9 120e-9]
+} -result 0.6000
+
+test pattern-9.12 {half the charge saved gives half the share} -body {
+    format %.4f [modelfit::pattern_share [share_wave 0.85e-3 1.0e-3] 20e-9 120e-9]
+} -result 0.3000
+
+test pattern-9.13 {links swapped fail} -body {
+    modelfit::pattern_share [share_wave 1.0e-3 0.7e-3] 20e-9 120e-9
+} -returnCodes error -result {the share of the 1010 links is -0.857, outside 0 to 1}
+
+test pattern-9.14 {no pull-up charge without recycling fails} -body {
+    modelfit::pattern_share [share_wave 0.7e-3 0.0] 20e-9 120e-9
+} -returnCodes error -result {the 1010 link without recycling draws no vdd_drv charge}
+
+test pattern-9.15 {a record without the pull-up supplies fails} -body {
+    set times [grid 120e-9]
+    modelfit::pattern_share [wave [dict create time $times i_on [lrepeat [llength $times] 1e-3] \
+        i_off [lrepeat [llength $times] 1e-3]]] 20e-9 120e-9
+} -returnCodes error -match glob -result {*has no column i_drv_on}
+
+test pattern-9.16 {a share record cut short fails} -body {
+    modelfit::pattern_share [share_wave 0.7e-3 1.0e-3 100e-9] 20e-9 120e-9
+} -returnCodes error -result {the pattern record ends before 120 ns}
+
 # bench helpers
 test bench-10.1 {a deck is completed after its title} -body {
     set template [file join $scratch template.sp]

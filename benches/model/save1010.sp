@@ -30,11 +30,13 @@ xfar_off near_p_off near_n_off far_p_off far_n_off rxout_off rx_off 0 far_end
 set num_threads=1
 run
 
-* write the supply currents of both links
+* write the supply currents of both links and their pull-up supplies
 let i_on = -(i(vdrv_on) + i(vtx_on) + i(vrx_on))
 let i_off = -(i(vdrv_off) + i(vtx_off) + i(vrx_off))
+let i_drv_on = -i(vdrv_on)
+let i_drv_off = -i(vdrv_off)
 set wr_singlescale
 set wr_vecnames
-wrdata save1010.txt i_on i_off
+wrdata save1010.txt i_on i_off i_drv_on i_drv_off
 .endc
 .end
