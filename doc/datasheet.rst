@@ -7,10 +7,13 @@ transmitter drives a differential pair of on-chip lines (2 pF and 500 ohm
 each) to about 0.45 V with all-NMOS push-pull drivers. At every data
 transition, NMOS pass gates join the two lines for a short window, so the
 line that rises starts from about mid-swing and part of its charge comes from
-the line that falls. A ratioed sensing inverter cuts each pull-up off near
+the line that falls. One complex gate on d and its RC-delayed copy opens and
+closes the window, and each line driver takes its new state only once the
+pass gates are off. A ratioed sensing inverter cuts each pull-up off near
 0.45 V, and a sampled hold path then keeps the high line at that level. At
-the far end, a self-biased Bazes receiver behind two PMOS source followers
-turns the small swing back into CMOS levels. A PRBS7 loopback self-test
+the far end, a self-biased Bazes receiver turns the small swing back into
+CMOS levels. Its PMOS pair takes the lines directly and its NMOS pair takes
+them through two PMOS source followers. A PRBS7 loopback self-test
 (``sagrel_bist``) lets you screen every part on a production tester.
 
 The link contains three blocks. You place the transmitter core (``txcore``)
@@ -66,28 +69,38 @@ receiver's bias.
 
 With rc_en low the pass gates stay off and the link still works, with a
 higher charge per bit. That mode exists to measure the saving and to isolate
-a fault in the share path.
+a fault in the share path. Change rc_en only while d is idle. Toggled at the
+close of a window, it can leave a pass gate on for up to 94 ps while a
+pull-up conducts (fast corner, schematic).
+
+d drives the RC delay of the window (an rhigh resistor into a 3 um by 3 um
+MIM capacitor) and about a dozen gates of both drivers, with about 10 fF of
+wiring in the drawn core. Drive it from a buffer of at least four times the
+unit inverter. Driven from an sg13g2_inv_1 at slow, d reaches the pass
+gates 356 ps (rising) and 238 ps (falling) later on the schematic. The
+testbenches below drive d from a 50 ohm source with 100 ps edges.
+
+With the transmitter unpowered, both lines sit at 0 V and the receiver
+draws up to 69.6 uA at fast and 81.0 uA at ff, 1.32 V and 85 C, and rxout
+is undefined. Power the receiver down with the transmitter, or accept that
+current while the lines are idle at 0 V.
 
 Results
 -------
 
-Every figure names the testbench that made it. The schematic and extracted
-columns come from the project's ngspice testbenches, the extracted columns
-with the drawn core extracted (capacitance only) and the receiver from its
-schematic. The schematic columns come from ``signoff sim
-signoff/sagrel.toml prbs7 save1010 loop startup rx --corner
-typical,slow,fast,cold --samples 0 --schematic``, made before a 1 pS shunt
-from every node to ground was added to the simulator options. The extracted
-and model columns come from ``signoff run signoff/sagrel.toml``, with the
-shunt. Its model bench fits the real-number model to block runs of the
-extracted core and the receiver at each corner and runs it on the same
-records.
+Every figure names the testbench that made it. The link figures come from
+the project's ngspice testbenches with the transmitter core drawn and
+extracted (capacitance only) and the receiver from its schematic, one
+testbench at one corner: ``signoff sim signoff/sagrel.toml BENCH --corner
+CORNER --samples 0``. The model bench fits the real-number model to block
+runs of the extracted core and the receiver at each corner, takes its share
+from the 1010 transistor links and runs the model on the same records.
 
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C, wcs
 passives), fast (ff, 1.32 V, 0 C, bcs passives) and cold (ss, 1.08 V, 0 C,
 wcs passives).
 
-.. list-table:: Link at the corners (schematic, extracted core, model)
+.. list-table:: Link at the corners (core extracted; model where named)
    :header-rows: 1
 
    * - Figure (testbench)
@@ -98,40 +111,58 @@ wcs passives).
      - cold
    * - PRBS7 errors in 127 bits (prbs7)
      - 0
-     - 0, 0, 0
-     - 0, 0, 0
-     - 0, 0, 0
-     - 0, 0, 0
-   * - Supply charge per bit, pC (prbs7, model)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Supply charge per bit, pC (prbs7; model)
      - 1.4 at typical
-     - 0.479, 0.609, 0.628
-     - 0.418, 0.522, 0.511
-     - 0.569, 0.726, 0.749
-     - 0.420, 0.490, 0.492
-   * - Model charge against the extracted link, % (model)
+     - 0.580, 0.587
+     - 0.507, 0.523
+     - 0.684, 0.700
+     - 0.469, 0.475
+   * - vdd_drv, vdd_tx, vdd_rx charge per bit, pC (prbs7)
+     - vdd_tx 0.12 at typical
+     - 0.377, 0.109, 0.094
+     - 0.370, 0.090, 0.046
+     - 0.370, 0.131, 0.183
+     - 0.347, 0.086, 0.036
+   * - Model charge against the transistor link, % (model)
      - 10
-     - 3.20
-     - 2.09
-     - 3.07
-     - 0.36
+     - 1.27
+     - 3.26
+     - 2.39
+     - 1.23
    * - Far-end swing, mV (prbs7; model swing)
      - 200 to 550
-     - 445 to 460, 503 to 520, 513
-     - 432 to 456, 387 to 496, 492
-     - 418 to 439, 497 to 513, 502
-     - 429 to 491, 364 to 521, 518
-   * - Delay d to rxout, ns (prbs7; model far end plus receiver)
+     - 481 to 502, 493
+     - 402 to 485, 478
+     - 463 to 483, 473
+     - 381 to 509, 508
+   * - Delay d to rxout, ns (prbs7)
      - 2.0 at slow
-     - 1.86, 2.37, 2.43
-     - 2.85, 3.71, 3.67
-     - 1.35, 1.67, 1.69
-     - 3.99, 4.87, 4.89
+     - 1.84
+     - 2.77
+     - 1.34
+     - 2.98
+   * - Setup margin at the capture edge, ns (prbs7)
+     - 1.0
+     - 3.16
+     - 2.23
+     - 3.66
+     - 2.02
    * - Saving of recycling on 1010, % (save1010; model)
      - 20 at typical, 12
-     - 23.87, 21.85, 21.27
-     - 26.97, 18.05, 23.11
-     - 16.75, 15.03, 16.38
-     - 26.96, 22.20, 23.64
+     - 22.12, 21.89
+     - 17.72, 17.23
+     - 17.76, 17.58
+     - 22.47, 20.47
+   * - Recycling overhead on vdd_tx, pC per transition (save1010)
+     -
+     - 0.041
+     - 0.035
+     - 0.046
+     - 0.038
    * - Model errors in 1,010 PRBS7 periods (model)
      - 0
      - 0 in 128,262 bits
@@ -140,43 +171,55 @@ wcs passives).
      - 0 in 128,262 bits
    * - Far-end ripple of a held line, mV (loop)
      - 10
-     - 2.89, 3.50
-     - 4.70, 10.36
-     - 13.47, 3.38
-     - 11.50, 9.90
+     - 4.23
+     - 3.54
+     - 7.99
+     - 8.59
    * - Receiver start-up, ns (startup)
      - 500
-     - 29.2, 29.0
-     - 59.1, 58.5
-     - 14.5, 14.9
-     - 154.8, 154.3
+     - 43.4
+     - 82.0
+     - 30.0
+     - 65.9
    * - Receiver current, mean and worse state, uA (rx)
      - 40
-     - 9.0, 11.2
-     - 3.9, 4.7
-     - 21.1, 30.7
-     - 4.1, 4.3
+     - 17.0, 19.6
+     - 7.4, 9.3
+     - 34.1, 37.0
+     - 5.8, 6.5
+   * - Receiver input capacitance, fF (rx)
+     -
+     - 99
+     - 106
+     - 89
+     - 109
 
-The model takes its parameters from block runs at the corner: the far-end
-swing, the delay and 10 to 90% rise time of each line end, the receiver's
-delay, the line capacitance and share fraction from the vdd_drv charge per
-edge, the logic charge per edge and the static currents. The PRBS7 run of the
-transistors is used only to judge it. Its 1010 saving is within 1.5 points of
-the transistors at typical, fast and cold, but reads 5 points high at slow.
-There the model's charge with recycling on is 6% below that of the transistor
-links in the same run (0.940 against 1.000 pC per bit), while its charge with
-recycling off agrees within 0.3%.
+The delay splits into five stages. At slow, the worst transition of prbs7
+takes 0.42 ns from d to the opening of the pass gates, 0.90 ns of share
+window, 0.30 ns until the pull-up gate rises, 0.98 ns until the far ends
+cross and 0.36 ns in the receiver. The window is 0.65 to 0.67 ns at
+typical, and after a single bit at slow it is 0.76 ns instead of 0.86 to
+0.90 ns, because it waits for the pull-up of the bit before.
 
-The charge per bit rises with the supply, from 0.535 pC at 1.08 V to 0.681 pC
-at 1.32 V at typical process and 27 C (prbs7, extracted core, ``make plots``).
+At typical the 0.580 pC per bit splits into 0.377 pC on vdd_drv (the line
+charge), 0.109 pC on vdd_tx (the transmitter logic) and 0.094 pC on vdd_rx
+(the receiver's bias). Recycling costs the logic 0.041 pC per transition
+and saves 0.345 pC of line charge on 1010 there.
+
+The model's 1010 saving is within 0.5 points of the transistors at typical,
+slow and fast, and 2.00 points low at cold, where each window of 1010 waits
+for the previous pull-up and the model, which takes its logic charge from
+isolated edges, charges a whole window.
+
+The charge per bit rises with the supply at typical process and 27 C
+(prbs7, extracted core, ``make plots``).
 
 .. image:: charge_vs_supply.png
 
 .. image:: saving_per_corner.png
 
 One bit at typical and at slow, with the core extracted (prbs7, ``make
-plots``): the far ends cross after the share, and rxout follows 2.35 ns
-(typical) and 3.64 ns (slow) after d.
+plots``): the far ends cross after the share window, and rxout follows.
 
 .. image:: link_bit_typical.png
 
@@ -191,15 +234,15 @@ Ten fixed-seed mismatch samples at typical, with the core extracted:
 Figure (testbench)                          Limit                 Result
 ==========================================  ====================  ===============================
 PRBS7 errors (prbs7)                        0 in every sample     0 in every sample
-Saving on 1010, % (save1010)                20 in every sample    21.06 to 23.19
-Far-end ripple, mV (loop)                   10 in every sample    2.80 to 18.25, 3 samples over
-Receiver offset sigma at 1.08 V, mV         10                    4.91 (50 samples, schematic)
+Saving on 1010, % (save1010)                20 in every sample    21.13 to 23.49
+Far-end ripple, mV (loop)                   10 in every sample    2.06 to 9.17                   
+Receiver offset sigma at 1.08 V, mV         10                    8.3 (50 samples, schematic)
 ==========================================  ====================  ===============================
 
-The PRBS7, saving and ripple figures come from ``signoff run
-signoff/sagrel.toml``, and the offset from the ``offset`` testbench in the
-same run, with 50 samples at 1.08 V. The offset has a systematic part of
--4.3 mV without mismatch, and the 50 samples spread from -16.0 to 4.9 mV.
+The PRBS7, saving and ripple figures come from ``signoff sim
+signoff/sagrel.toml BENCH --corner typical --samples 10``, and the offset
+from the ``offset`` testbench with 50 samples at 1.08 V. The 50 samples
+spread from -28.2 to 10.4 mV.
 
 .. image:: offset_histogram.png
 
@@ -208,26 +251,27 @@ Crossings
 
 Each block's shortest testbench was also run once at the crossings of the
 supply, temperature and passive ranges that the four corners leave out
-(``make crossings``, core extracted, no mismatch). PRBS7 reads 0 errors at
-every crossing, and start-up stays under 155 ns. Three crossings miss a
-limit:
+(``make crossings``, core extracted, no mismatch; table in the note on the
+crossings). PRBS7 reads 0 errors at every crossing, the far-end swing stays
+within 381 to 534 mV, and start-up stays under 68 ns. Three crossings miss
+a limit:
 
-- ss with bcs passives at 1.08 V and 85 C: the 1010 saving reads 7.17%
-  against 12%, because the share window is lost on some edges, and a held
-  line ripples by 23.88 mV.
-- ff at 1.08 V and 85 C: a held line ripples by 20.39 mV against 10 mV.
-- ss at 1.32 V and 85 C: the largest far-end swing reads 555.7 mV against
-  550 mV.
+- ss with bcs passives at 1.08 V and 85 C: the 1010 saving reads 6.95%
+  against 12%, because the window after a single bit shrinks to 0.38 ns and
+  the share ends early, and a held line ripples by 11.72 mV against 10 mV.
+- ff at 1.08 V and 85 C: a held line ripples by 16.04 mV against 10 mV.
+- ff at 1.32 V and 0 C with wcs passives: a held line ripples by 11.73 mV
+  against 10 mV.
 
 Start-up
 --------
 
 The receiver is self-biased and starts on its own in both supply orders.
 Start-up is measured from the later supply at 90% to a correct rxout and a
-receiver current within 10% of its final value. At typical it takes 1.7 ns
-and 0.8 ns (data 0 and 1) when vdd_rx comes first, and 14.4 ns and 29.0 ns
-when the transmitter supplies come first (startup, ``make plots``). The worst
-corner is cold, with 154.3 ns.
+receiver current within 10% of its final value. At typical it takes 9.3 ns
+and 4.3 ns (data 0 and 1) when vdd_rx comes first, and 13.6 ns and 43.4 ns
+when the transmitter supplies come first (startup). The worst of the four
+corners is slow, with 82.0 ns.
 
 .. image:: startup.png
 
@@ -281,7 +325,8 @@ Tester procedure
 2. Bring up vdd_drv, vdd_tx and vdd_rx in either order. Test each part at
    1.08 V and at 1.32 V.
 3. Wait 500 ns after both the transmitter supplies and vdd_rx have reached
-   90% of their final level. The receiver needs up to 155 ns of that.
+   90% of their final level. The receiver needs up to 82 ns of that at the
+   four corners.
 4. Release rst_n, then raise enable on the next clock.
 5. After 1,000 bits, pulse inject high for one clock.
 6. Read locked and error_count after 127,000 bits of enable (0.635 ms).
@@ -304,9 +349,10 @@ locked   error_count  Meaning
 The drawn core
 --------------
 
-The transmitter core measures 5,439 um2 and carries 462 fF of extracted
-wiring. Its own sign-off (``signoff run signoff/txcore.toml``) passes DRC,
-LVS and extraction.
+The transmitter core measures 2,518 um2 (75.7 um by 33.3 um), and its
+extracted netlist carries 201 fF of wiring capacitance. The lines leave it
+as mirror images about its centre line. Its own sign-off (``signoff run
+signoff/txcore.toml``) passes DRC, LVS and extraction.
 
 .. image:: txcore.png
 
@@ -316,20 +362,23 @@ Misses
 These figures miss a limit and are listed with their reasons among the open
 items of the sign-off (``signoff/pending``):
 
-- The delay at slow is 3.71 ns with the core extracted, against 2.0 ns. The
-  share window takes about 1 ns there and the receiver 0.76 ns, so the stage
-  budget cannot be met without losing the typical saving.
-- A held line at slow ripples by 10.36 mV against 10 mV with the core
-  extracted, and by up to 18.25 mV in the ten mismatch samples at typical,
-  because the held level rests on a small matched pair in the hold path.
-- At cold, rxout settles only 0.13 ns before the capture edge with the core
-  extracted, so the timing margin at 1.08 V and 0 C is small.
+- The delay at slow is 2.77 ns with the core extracted, against 2.0 ns. The
+  share window and the far-end stage take 1.88 ns together there, and
+  shortening the window only moves time into the far-end stage.
+- The model's 1010 saving at cold is 2.002 points from the transistors'
+  against the project's 2 points.
+- The receiver's tail recovers in 15 to 20 ns, so its stage moves with the
+  data history, from 253 to 337 ps at slow.
 - A pulse on d shorter than the share window leaves a held line shared down
   and undriven for more than 14.5 ns at slow.
 - At ff, 1.32 V and 85 C, outside the four corners, the receiver's worse
-  idle state draws 39.8 uA against 40 uA.
-- The three crossings above.
-- The saving at typical reads 21.85% against the stretch goal of 25%.
+  idle state draws 39.84 uA against 40 uA.
+- The crossings above that miss a limit.
+- The saving at typical reads 22.12% against the stretch goal of 25%.
+- In 10 mismatch samples at cold, outside the mismatch corner of the
+  sign-off, a held line ripples by up to 19.09 mV, and one sample falls
+  back to a transient operating point in ngspice.
 
-A held line at cold under mismatch still falls back to a transient operating
-point in 2 of 10 samples in ngspice.
+The receiver's stage of 0.45 ns at slow holds in the link, where the far
+ends keep a common mode of 0.23 to 0.25 V. At a common mode of 0.45 V it
+takes 0.56 ns for a 0.4 V step at slow.

@@ -7,8 +7,13 @@ comes with the case that breaks the plan, its severity, the change made and
 the testbench or test that now covers it. A second reading of the plan added
 findings 11 and 12. Findings 13 to 18 come from the review of the first
 whole circuit, which reran its testbenches at the corners and with 10
-fixed-seed mismatch samples. Later findings come from the reviews of the
-blocks whose scheme changed afterwards.
+fixed-seed mismatch samples. Findings 19 to 31 come from the reviews of the
+blocks whose scheme changed afterwards. Findings 32 to 39 come from the
+review of the drawn core, the model and the logic, and findings 40 to 44
+from the review of the plan change for the slow delay, the held line and
+the bus. Findings 45 to 49 come from the review of the transmitter's
+window gate on its schematic, and findings 50 to 56 from the review of the
+receiver's new front end in the link with the core drawn.
 
 .. list-table::
    :header-rows: 1
@@ -339,3 +344,238 @@ blocks whose scheme changed afterwards.
        ``delay_fall_ns``).
      - ``rx`` at cold.
 
+   * - 32
+     - The first drawn core put 9 to 24 fF of wiring on each switching net.
+       PRBS7 at typical drew 0.199 pC per bit from vdd_tx against 0.097 pC
+       on the schematic, and the delay at slow grew from 2.85 ns to 3.71 ns.
+     - serious
+     - The core is drawn again compact, each gate beside the gates that it
+       drives, with at most 8 fF of wiring on every switching net.
+     - The project row ``q_tx_typical`` (``prbs7.q_tx_pc`` at most
+       0.12 pC at typical), ``q_tx_pc`` of ``prbs7`` at every corner, and
+       the wiring of every switching net from ``signoff extract`` in the
+       note on the core layout.
+   * - 33
+     - Handshakes lay on the slow path. At slow, pass_on low to pull-up gate
+       high took 0.50 ns, and after a single bit d to pass_on took 0.97 to
+       1.02 ns, because the window waited for the previous pull-up.
+     - serious
+     - The window opens at most two gates after d with no wait in normal
+       operation. One gate of explicit ordering stays at the close, the
+       driver enables coming from pass_off at the pass-gate node.
+     - ``prbs7`` prints ``stage_share_ns``, ``stage_window_ns``,
+       ``stage_close_ns``, ``stage_far_ns`` and ``stage_rx_ns`` at every
+       corner, and the project row ``overlap`` holds 0 ps at every corner.
+   * - 34
+     - The window differed by edge and shrank after a single bit. At slow it
+       was 0.95 ns for a falling d, 1.18 ns for a rising d, and 0.49 to
+       0.80 ns after a single bit, so those edges shared less.
+     - moderate
+     - A window set by its RC with a fast detector, equal for both edges and
+       after a single bit.
+     - ``save1010`` prints ``window_rise_ps`` and ``window_fall_ps``, and
+       ``prbs7`` prints ``window_rise_ns``, ``window_fall_ns``,
+       ``window_single_ns`` and their spread ``window_spread_pct``, at every
+       corner. The tcltests ``stage-8.15`` to ``stage-8.19`` check the
+       sorting.
+   * - 35
+     - The receiver took 0.80 to 1.04 ns at slow in the link, because its
+       core idled with one branch off and its bias node swung about 0.33 V
+       on every edge.
+     - serious
+     - A core biased in both data states by a network that settles within
+       one bit, 0.45 ns at slow in the link within 40 uA at fast.
+     - The project row ``rx_stage_slow`` (``prbs7.stage_rx_ns`` at most
+       0.45 ns at slow), ``stage_rx_min_ns`` for the spread over the
+       record, and ``rx`` at every corner with the rows ``rx_current`` and
+       ``rx_current_worst``.
+   * - 36
+     - PRBS7 at cold read 4.87 ns and left 0.13 ns of setup margin at the
+       capture edge, so a slower sample or crossing takes the next bit.
+     - serious
+     - The faster core and receiver, with at least 1 ns of setup margin at
+       every corner.
+     - The project row ``setup_margin`` (``prbs7.setup_ns`` at least
+       1.0 ns at every corner).
+   * - 37
+     - The model's 1010 saving at slow was 23.11% against 18.05% on the
+       transistors, while its charge per bit agreed within 2.1%. The share
+       was fitted from isolated edges, and an edge after a single bit
+       shares less.
+     - moderate
+     - The model takes its share from the vdd_drv charge of the 1010
+       transistor links at the corner.
+     - The project row ``model_saving`` (``model.saving_error_pts`` at most
+       2 points at every corner), and the tcltests ``pattern-9.11`` to
+       ``pattern-9.16``.
+   * - 38
+     - ``make crossings``, ss at 1.32 V and 85 C, read a far-end swing of
+       555.7 mV, because the ratio-set trip rises with vdd_tx.
+     - moderate
+     - No change aimed at it. With the redrawn core and the window gate,
+       the same crossing reads 512 to 534 mV, within 200 to 550 mV.
+     - ``make crossings``, prbs7 at ss, 1.32 V and 85 C (note on the
+       crossings); a run outside CI.
+   * - 39
+     - The held line still missed its row. loop read 10.36 mV at slow, up to
+       18.25 mV in 10 samples at typical, and 2 of 10 samples at cold had no
+       operating point even with the 1 pS node shunt.
+     - serious
+     - Open. A hold that takes its level once the near and far ends have
+       settled, and a DC path for every node of a held driver.
+     - ``loop`` at every corner and ``loop_mismatch``, both on the list of
+       open items.
+   * - 40
+     - Ordering the pass gates and the pull-ups by their thresholds alone
+       fails the overlap row. With both two gates from the window, pass_on
+       reaches 0.3 V after 72% of its fall while the pull-up gate passes
+       0.52 V after 48% of its rise.
+     - moderate
+     - One gate of explicit ordering stays at the close, the driver enables
+       coming from pass_off at the pass-gate node.
+     - The project row ``overlap`` at every corner.
+   * - 41
+     - The first delay budget did not add up. Worst-case passives make the
+       window 1.3 times its typical length at slow, the pull-up stage read
+       0.42 to 0.50 ns even with 10 um pull-ups, and with the receiver's
+       link figure the budget summed to 2.33 ns.
+     - serious
+     - The budget was rebuilt from measured stages: 0.30, 0.55, 0.15, 0.45
+       and 0.45 ns, 1.90 ns in all, with the receiver judged in the link.
+     - ``prbs7`` at slow with the core extracted, stage by stage, and the
+       row ``delay_slow``.
+   * - 42
+     - The typical saving leaned on a recycling overhead that no version had
+       reached. A 0.42 ns window shares 0.331 pC, and with 0.085 to
+       0.093 pC of overhead the saving is 18.3 to 18.9%.
+     - serious
+     - The pass gate is halved to about 6 um and the overhead held to
+       0.05 pC per transition.
+     - ``save1010`` prints ``overhead_pc`` at every corner, and the rows
+       ``saving_typical``, ``saving_margin`` and ``saving_mismatch``.
+   * - 43
+     - Holding the line at the sensing inverter's trip, or a hold of 2.5 mV
+       sigma, misses the 10 mV ripple row. The loop alone settles 100 to
+       170 mV under the peak, and a 3 sigma sample reads 10.5 mV.
+     - serious
+     - The trip option is dropped. Most of the ripple was the step of the
+       stored level at the end of the sample, so the sample dummy MSD was
+       sized at 0.4 um (note on the held-line ripple at fast and the sample
+       dummy). In 10 samples at typical the ripple reads 2.06 to 9.17 mV
+       (sigma 2.34 mV).
+     - ``loop`` at every corner, rows ``swing_loop`` and
+       ``loop_mismatch``.
+   * - 44
+     - Coupling slows the share of a bus. An inner line whose neighbours
+       switch against it sees Cg + 4 Cc, and at Cc = 0.25 Cg a fixed window
+       shares 54% of a complete share instead of 73%, so the bus saving
+       falls near 18%.
+     - serious
+     - Open. A bus saving row at Cc = 0.1 Cg and printed at 0.25 Cg, a lane
+       order that keeps opposing coupling low, and a window that ends when
+       the share is done as an option.
+     - None yet. The bus and its crosstalk testbenches are on the list of
+       open items.
+   * - 45
+     - With the window gate at its first sizes the 1010 saving fell to
+       15.42% at typical, 13.11% at slow, 12.67% at fast and 15.87% at
+       cold. The window was 344 to 374 ps, and the far ends were still
+       0.30 V apart when it closed.
+     - serious
+     - The window was made longer and the gate resized for the typical
+       saving (note on the window gate).
+     - ``save1010`` at every corner, and the rows ``saving_typical``,
+       ``saving_margin`` and ``saving_mismatch``.
+   * - 46
+     - The shorter window bought almost no delay at slow (2.830 against
+       2.854 ns on the schematic). The far stage grew from 0.504 to
+       0.961 ns, because the lines were left further apart for the pull-up
+       to finish.
+     - serious
+     - The share is kept near complete and the budget split again. The
+       wider pass gate and the shorter window were tried (note on the
+       window gate). ``delay_slow`` stays open.
+     - ``prbs7`` at slow, stage by stage, and ``delay_slow`` on the list
+       of open items.
+   * - 47
+     - At cold the pull-up of the last edge was still on at the next edge
+       of 1010, so both drivers conducted for 77.8 ps, and pass_off was
+       kicked 50 to 65 mV above its supply.
+     - serious
+     - Each window branch is supplied through MPG, gated by its own
+       pull-up gate, and MNX drops that gate on a data change. Overlap is
+       0 ps at every corner.
+     - The project row ``overlap`` on ``save1010`` at every corner.
+   * - 48
+     - rc_en toggled at the close of a window at fast gave one overlap of
+       94 ps.
+     - minor
+     - The datasheet states that rc_en changes only while d is idle.
+     - None. No testbench toggles rc_en during traffic.
+   * - 49
+     - The driver inputs load d more than before. Driven by an
+       sg13g2_inv_1 at slow, d reaches pass_on in 356 ps (rising) and
+       238 ps (falling).
+     - minor
+     - Open. The datasheet gives the input load of d, and a buffer of at
+       least four times the unit inverter is asked for.
+     - None. The link testbenches drive d from an ideal source.
+   * - 50
+     - With the receiver's new front end and the core drawn, the 1010 saving
+       at typical read 19.72%. The receiver's charge rose from 0.094 to
+       0.110 pC per bit, and its input capacitance added 0.020 pC per bit
+       to the driver charge with recycling on (0.015 pC with it off).
+     - serious
+     - The window resistor was lengthened from 6.5 to 8.2 um, which gives
+       22.12% at typical and costs 0.065 ns at slow (note on the delay at
+       slow with the core drawn).
+     - ``save1010`` at typical and the rows ``saving_typical``,
+       ``saving_margin`` and ``saving_mismatch``.
+   * - 51
+     - The receiver's idle current at fast rose from 21.1 to 34.1 uA (worse
+       state 30.7 to 37.0 uA), and the fast saving fell from 17.21 to
+       16.17%.
+     - serious
+     - Open. The bias that gives 0.33 to 0.36 ns at slow is the same bias
+       at fast. Both current rows and the 12% saving row hold there.
+     - ``rx`` and ``save1010`` at fast, rows ``rx_current`` and
+       ``rx_current_worst``.
+   * - 52
+     - The tail reservoir of the receiver does not settle within one bit.
+       At slow, after an edge that ends a run of 30 equal bits, tail_src
+       sags 26.3 mV and is still 25.3 mV low one bit later, and the
+       receiver stage moves with the data history from 253 to 337 ps (322
+       to 408 ps at cold).
+     - serious
+     - Open. The recovery rests on the RTS and CTS time constant of 15 to
+       20 ns. The stage stays within its 0.45 ns row at slow.
+     - ``prbs7`` prints the worst and best receiver stage at every corner,
+       and the item ``rx_bias_settling`` is on the list of open items.
+   * - 53
+     - With both lines held equal at 0 V, as with the transmitter
+       unpowered, the receiver draws 69.6 uA at fast and 81.0 uA at ff,
+       1.32 V and 85 C, and at slow rxout rests at mid-supply.
+     - minor
+     - The datasheet states the state and its current.
+     - None.
+   * - 54
+     - At ff, 1.32 V and 85 C the worse idle state reads 39.84 uA, and one
+       of 10 mismatch samples 40.01 uA, against 40 uA.
+     - minor
+     - Open, outside the four corners.
+     - The item ``rx_hot_current`` on the list of open items.
+   * - 55
+     - At the ends of the common-mode range the receiver is slower. At slow
+       a 0.4 V step takes 0.561 ns at a common mode of 0.45 V against
+       0.285 ns at 0.2 V, and a 0.1 V step at 0 V takes 0.873 ns.
+     - minor
+     - The datasheet gives the receiver stage for the link, whose far-end
+       common mode stays between 0.227 and 0.253 V.
+     - ``prbs7`` at slow.
+   * - 56
+     - The kick capacitor sits on in_p alone, so a common-mode step passes
+       to the output. With 50 mV held across the inputs, a 0.2 V fall of
+       both lines in 100 ps drives rxout fully to the wrong rail at slow.
+     - minor
+     - Open, for the crosstalk testbenches of the bus.
+     - None yet.

@@ -20,45 +20,50 @@ ff_wcs         ff       1.32 V    0 C       wcs
 Results
 -------
 
-Every figure below comes from that one run of ``make crossings``. Figures
-in bold miss the specification's limit or a project row.
+Every figure below comes from one run of ``make crossings`` on the design
+with the smaller sample dummy in the driver (note on the held-line ripple
+at fast and the sample dummy). Figures in bold miss the specification's limit or a project row.
+The rows that the configuration judges at one corner only (delay at slow,
+vdd_tx charge and the saving margin at typical, the receiver stage at slow)
+are printed by the run at every crossing and not judged here.
 
 ==============================  =======  ==========  =======  ===========  =========  =======
 Figure (testbench)              cold     ff_low_hot  fast     ss_high_hot  ss_bcs     ff_wcs
 ==============================  =======  ==========  =======  ===========  =========  =======
 PRBS7 errors (prbs7)            0        0           0        0            0          0
-Far-end swing, mV (prbs7)       364-521  412-429     497-513  536-**556**  414-495    500-519
-Delay, ns (prbs7)               4.87     2.22        1.67     2.43         3.49       1.90
-Setup margin, ns (prbs7)        0.13     2.78        3.33     2.57         1.51       3.10
-Saving on 1010, % (save1010)    22.20    16.26       15.03    22.16        **7.17**   17.78
-Share window, ps (save1010)     1448     638         576      925          824        890
+Far-end swing, mV (prbs7)       381-509  390-409     463-483  512-534      414-486    464-486
+Delay, ns (prbs7)               2.98     1.70        1.34     1.91         2.61       1.59
+Setup margin, ns (prbs7)        2.02     3.30        3.66     3.09         2.39       3.41
+Window rise, fall, single, ns   1.09,    0.44,       0.45,    0.71,        0.52,      0.79,
+(prbs7)                         1.12,    0.45,       0.47,    0.74,        0.54,      0.78,
+                                0.98     0.45        0.46     0.73         0.38       0.78
+Receiver stage, ns (prbs7)      0.46     0.28        0.20     0.26         0.32       0.23
+Charge per bit, pC (prbs7)      0.469    0.543       0.684    0.618        0.573      0.653
+Saving on 1010, % (save1010)    22.47    15.54       17.76    22.98        **6.95**   21.83
 Overlap, ps per bit (save1010)  0        0           0        0            0          0
-Ripple, mV (loop)               9.75     **20.39**   3.38     4.76         **23.88**  6.28
-Start-up, ns (startup)          154.3    22.7        14.9     34.1         48.9       18.8
-Receiver current, uA (rx)       4.1      10.4        21.1     10.9         3.9        20.4
-Receiver worse state, uA (rx)   4.3      15.3        30.7     16.0         4.7        29.1
+Ripple, mV (loop)               8.59     **16.04**   7.99     2.49         **11.72**  **11.73**
+Held level, mV (loop)           497.0    379.6       470.0    521.1        463.9      477.5
+Start-up, ns (startup)          65.9     36.7        30.0     56.9         67.0       38.1
+Receiver current, uA (rx)       5.8      16.8        34.1     19.1         7.7        33.0
+Receiver worse state, uA (rx)   6.5      19.7        37.0     22.7         9.7        34.2
 ==============================  =======  ==========  =======  ===========  =========  =======
-
-At ss_bcs the stage split of the prbs7 post script stops at bit 15, because
-pass_on does not rise within a bit of that d edge: the share window is lost
-on that edge. The other prbs7 figures of that run come from its post log.
-The saving rows at typical (20% and the stretch 25%) apply only at the
-typical corner, so they are not judged here.
 
 Misses
 ------
 
-- At ss with bcs passives the saving on 1010 reads 7.17% against 12%, and
-  the share window is lost on some edges. The rhigh and MIM window stage is
-  shortest with bcs passives while the gates of the opening path are slowest
-  at ss and 85 C, and the opening waits on up_low from both drivers (finding
-  24 of the review table).
-- At ss with bcs passives and at ff, 1.08 V, 85 C the held line ripples by
-  23.88 mV and 20.39 mV against 10 mV. The hold path releases its store at a
-  fixed delay while the near end still carries overshoot (note on the
-  held-line ripple at slow).
-- At ss, 1.32 V, 85 C the largest far-end swing reads 555.7 mV against
-  550 mV, because the sensing inverter's trip rises with the supply.
+- At ss with bcs passives the saving on 1010 reads 6.95% against 12%. The
+  rhigh and MIM delay of the window gate is shortest with bcs passives
+  while the gates of the opening path are slowest at ss and 85 C, so the
+  window after a single bit shrinks to 0.38 ns (0.52 to 0.54 ns after a
+  run) and the share ends before the lines meet (finding 24 of the review
+  table). The same run reads 0 errors and a setup margin of 2.39 ns.
+- The held line ripples by 16.04 mV at ff, 1.08 V, 85 C, by 11.72 mV at ss
+  with bcs passives and by 11.73 mV at ff with wcs passives, against 10 mV.
+  The hold path samples its level at a fixed delay after the cut-off, while
+  at these crossings the near end still moves then (note on the loop
+  ripple after the first cut-off); the late ripple stays under 4.1 mV in all three runs.
 
-None of these is mended yet. Each stays on the list of open items, and the
-cases are kept in the crossings configuration for the next run.
+The largest far-end swing at ss, 1.32 V, 85 C reads 534 mV, now within
+550 mV; the earlier core read 555.7 mV there. The misses above are not
+mended yet. Each stays on the list of open items, and the cases are kept in
+the crossings configuration for the next run.

@@ -1,116 +1,203 @@
 Transmitter core layout
 =======================
 
-The driver core (txcore) is drawn by ``layout/txcore.tcl`` in Magic with the
-kit's own device generators, and ``make layout`` writes
-``build/layout/txcore.gds`` together with ``build/netlist/txcore.spice``, the
-schematic that LVS compares it with. ``doc/txcore.png`` is drawn from the GDS
-by ``make png``.
+The driver core (txcore) is drawn by ``layout/txcore.tcl`` in Magic, and
+``make layout`` writes ``build/layout/txcore.gds`` together with
+``build/netlist/txcore.spice``, the schematic that LVS compares it with.
+``make png`` draws ``doc/txcore.png`` from the GDS. The core measures 75.7 um
+by 33.3 um (2518 um2). It is drawn for the transmitter leaves in which each
+driver supplies one series branch of the window gate through MPG
+(window_supply), and MNX pulls up_gate low from the input of the other
+driver (a_b), with MPW1-4 of 3.5 um.
+
+The script has 822 lines, against 934 for the earlier core of 5,439 um2.
+The area is about half of the earlier core's, but the script is not: it
+still reads the device sizes from the netlisted leaves, places the stacks
+from a table and assigns the Metal1 tracks itself, as the earlier script
+did. A shorter script that draws this one core with fixed coordinates is
+not written yet.
 
 Floorplan
 ---------
 
-The pulse generator sits in the middle. The line_n sensing inverter and
-driver are placed to its right, and the line_p ones are their mirror images
-about the centre line on its left. The two pass-gate halves sit under the
-pulse generator, mirrored about the centre line, and their gate tracks meet
-there as one strap, which pass_on reaches from the right pin column of the
-pulse generator.
+The core is three tiers stacked upwards. Each tier is an NMOS row over its
+vss rail, a channel of Metal1 tracks, and a PMOS row under its supply rails.
+Every gate poly runs into the channel to the track of its net, and every
+diffusion contact off the rails reaches its track on Metal2, so the local
+wiring of a tier is on Metal1 and Metal2. pass_off and down_gate alone run
+on Metal3 in the middle tier.
 
-The driver inputs (a, b, pass_on, pass_off), the up_low returns and the sense
-outputs cross between the leaves on Metal5, one run for each net at the height
-of its pin on the driver, with a Metal4 riser on the pin column of the other
-leaf. Metal5 carries nothing else there, so these runs cross over the sensing
-inverters without a neighbour.
+=====  ==================================================  =====================
+Tier   Holds                                               Centre line
+=====  ==================================================  =====================
+lower  pulse generator, share-window resistor and MIM      pass_on riser
+middle MNX and MPG, NAND3, NOR2, pull-up gate driver,      pass_off inverter
+       hold presets
+upper  pull-ups, pull-downs, sensing inverter, release,    pass-gate halves
+       sample and hold circuits, hold MIMs
+=====  ==================================================  =====================
 
-Each line leaves its driver on a Metal4 riser of the same length to a pin at
-the bottom edge. The runs that join each line to its sensing inverter and to
-both pass-gate halves lie on two neighbouring Metal3 tracks of equal length,
-which is the one place where the two halves are not exact mirror images. The
-vss run below them is kept one track away, so that both lines see the same
-neighbours.
+The line_n half of each tier lies to the right of the centre line, and the
+line_p half is its mirror image. Both pass-gate halves sit on the centre
+line of the upper tier, and their gates share one pass_on track. The two
+lines run on neighbouring tracks of equal length in the upper tier, which
+is the one place where the halves are not exact mirror images.
 
-============  =======  ===============================================
-Port          Metal    Place
-============  =======  ===============================================
-d, rc_en      Metal4   pin columns on the left of the pulse generator
-line_p        Metal4   bottom edge, left of centre
-line_n        Metal4   bottom edge, right of centre
-vdd_tx        Metal3   supply line along the top
-vdd_drv       Metal3   supply line along the top
-vss           Metal3   supply line along the bottom
-============  =======  ===============================================
+Nets that change tier rise on Metal2 in corridors that are kept free in
+every tier they cross. The driver inputs and the two window supplies rise
+1.2 um apart next to the centre line. pass_on rises on the centre line from
+the lower tier to the upper one and feeds the pass_off inverter in the
+middle tier on its way, so pass_off stays in the middle tier. up_gate,
+down_gate, sense, hold_s and hold_gate rise between the middle and upper
+tiers. vdd_tx and vdd_drv run on Metal3 along the upper rails of each tier,
+and the three tiers are joined at the ends of the core.
 
-The d and rc_en ports are labelled on their pin columns inside the core, and
-you reach them from above on Metal5. A riser to the top edge would add about
-17 um of Metal4 to d.
+pass_off runs the length of the middle tier on Metal3 over its track, and
+Metal1 is drawn only from each gate to its nearest stub. down_gate has no
+gate in the middle tier, so it is drawn there on Metal3 alone and shares
+its track with d. The driver inputs
+d and dd_b each reach the MNX of the other driver, so they cross the centre
+line of the middle tier and use two tracks there. This is the one place,
+besides the lines, where the halves are not exact mirror images.
 
-Leaves
-------
+========  =======  ====================================================
+Port      Metal    Place
+========  =======  ====================================================
+d, rc_en  Metal1   tracks of the lower tier, labelled at their left ends
+line_p    Metal1   track of the upper tier, left half
+line_n    Metal1   track of the upper tier, right half
+vdd_tx    Metal3   supply run of the lower tier
+vdd_drv   Metal3   supply run of the lower tier, under vdd_tx
+vss       Metal1   vss rail of the lower tier
+========  =======  ====================================================
 
-Each leaf is one Magic cell drawn by its own procedure (``draw_pulse_gen``,
-``draw_driver``, ``draw_sense_inv``, ``draw_pass_gate``). A leaf has an NMOS
-row and a PMOS row. Sources and drains go out on Metal2 to Metal3 tracks below
-the NMOS row and above the PMOS row, and the gates meet on tracks between the
-rows, those of the NMOS row on the lower half and those of the PMOS row on
-the upper half. A net on several channels gets a Metal4 jumper at one of its
-terminals, and a port leaves on one of its tracks at a pin column beside the
-rows.
+Changing the layout
+-------------------
 
-The device sizes come from the netlisted leaf. ``device`` reads the width,
-length and finger count of each device from ``build/netlist/LEAF.spice`` by
-its name, and it stops with an error when the drain, gate and source in the
-script differ from the netlist. Placement and wiring stay in the script. When
-a device of the hold path changes size, you run ``make layout`` and nothing
-else, because the GDS depends on the netlisted leaves and is drawn again from
-the new netlist. A device that is added or removed in the schematic needs its
-own ``device`` line.
+The tiers are written as stacks in the table ``tiers``. A stack is its well,
+its NMOS row and its PMOS row, written as diffusion and device entries in
+turn, so that a device takes its width, length and nets from the netlisted
+leaf by name. A diffusion entry is a net with a contact, ``~net`` for shared
+diffusion without a contact, ``net+`` for a rail contact that also goes to
+the channel, or ``^net`` for a rail tap without diffusion. A device written
+more than once is split into that many fingers. The script stops when a
+device does not sit between its own drain and source, when a device of the
+netlist is not placed, when a finger is wider than its tier allows
+(``widest``), or when two nets on one track come within 0.6 um.
 
-The track order keeps the switching nets short:
+The table ``tracks`` gives the track of each net in each tier, one name
+serving both halves. A net reached from the NMOS row in a column where
+another net comes from the PMOS row must lie at least two tracks below it,
+and two nets can share a track where their spans are 0.6 um apart. A riser
+entry gives the distance of its corridor from the centre line and, where it
+differs from 0.8 um, the pitch of its nets. The script stops when a stack
+runs into a corridor. A corridor can pass through a tier (``through``) or
+take a terminal there (``tap``). A net listed for a tier in ``overhead``
+runs on Metal3 over its track in that tier, with Metal1 only from each gate
+to its nearest stub, or with none where the net has no gate in the tier. When a size changes, you run
+``make layout`` only. A new device needs its entry, and a new net its
+track. When a stack grows, you move the corridors beyond it outwards by the
+same amount in every tier that holds them.
 
-- The gate tracks of switching nets lie next to their row, so that their
-  Metal2 stubs stay short. The tracks of the hold and release nets lie
-  further out.
-- The driver inputs and the pass nets are two or three tracks apart, and
-  complementary nets such as d and dd_b never share a neighbour track.
-- A port takes one channel to its pin column. Its other channels are joined
-  by a jumper inside the rows, placed where no other long jumper runs beside
-  it.
-- Nets whose spans do not overlap share a track, written as one braced group.
+Wiring of each switching net
+----------------------------
 
-The gates of each driver input are kept together in both rows, the b gates
-and then the a gates, each group ending with its hold-path device. The hold
-presets on a, b and pass_off (MHU1 to MHU3) open the vdd_drv well right after
-the vdd logic.
+The table below is from ``signoff extract signoff/sagrel.toml txcore --to
+build/runs/ext``, summed over every extracted capacitor of the net. The
+driver nets give the larger of the two halves, which agree within 0.4 fF.
+The resistor body appears as one more, unnamed node of 1.5 fF. The figures
+are for the window resistor of 8.2 um.
 
-To change a device, you edit its ``device`` line in the leaf's procedure. A
-new net needs a track in each channel that it uses, and a jumper if it uses
-more than one. The script stops with an error when two nets' Metal2 would run
-into each other or when two nets share a track where they overlap. Then run
-``signoff extract signoff/txcore.toml txcore``, which matches the layout in
-seconds, and ``signoff run signoff/txcore.toml``.
+=================  ========  =================  ========
+Net                fF        Net                fF
+=================  ========  =================  ========
+dd_del_b           10.7      sample             3.7
+dd_b               10.4      hold_s             3.7
+d                  10.3      sample_b           3.6
+dd_del             9.4       window_supply_p    3.6
+up_gate            8.7       up_b               3.5
+pass_off           8.0       delay_1            2.9
+sense              7.8       release            2.5
+pass_on            6.7       window_s3          2.3
+down_gate          6.4       hold_d             2.1
+window             6.0       rc_en_b            1.6
+hold_gate          5.4       rc_en              1.1
+window_supply_n    5.0       window_s1          0.1
+ref                4.2       window_s2          0.1
+=================  ========  =================  ========
+
+The lines carry 14.4 fF (line_p) and 13.8 fF (line_n) of wiring beside the
+1 pF of each near end. The series nodes inside the gates carry under 0.1 fF.
+
+Five nets are over the 8 fF that SAGREL architecture (Delay at the slow
+corner with the core drawn) sets for every switching net: the four driver
+inputs and up_gate. Each input reaches ten to fourteen devices in two
+tiers, and the poly of every paired gate crosses the whole channel between
+the rows, which is 4.2 um in the middle tier because that tier needs seven
+tracks. d and dd_b also cross the centre line of the middle
+tier to the MNX of the other driver, which adds about 7 um of Metal1 to
+each. up_gate runs from MNX and MPG at the start of each driver to the
+pull-up gate driver and its corridor, about 11 um. pass_off, on Metal3
+along the middle tier, is at 7.98 fF. With the previous leaves, which
+had no MNX or MPG, the same layout gave 7.3 fF on pass_off and 8.4 to
+9.8 fF on the inputs, against 11.7 and 9.2 to 11.0 fF before the pass_off
+inverter moved to the middle tier. Bringing every net under
+8 fF with the new leaves would need a lower middle-tier channel and MNX
+placed nearer the centre line.
 
 Checks and results
 ------------------
 
-``signoff run signoff/txcore.toml`` checks DRC with the kit's deck, LVS, the
-extracted netlist and the near-end swing of the core alone into the two pi
-lines (``benches/txcore_swing.sp``). The planted fault
-``tests/faults/line_via_missing.patch`` leaves out the via between each
-driver's line riser and its line run, and LVS catches it. ``make rules`` runs
-the project's own deck (``layout/rules.drc``) for the substrate tie distance
-(LU.b) and the wide-metal spacing, and it reports 0 violations on this layout.
+``signoff run signoff/txcore.toml`` passes DRC with the kit's deck, LVS, the
+extraction, the near-end swing rows of the core alone into the two pi lines
+(``benches/txcore_swing.sp``) and the planted fault
+``tests/faults/line_via_missing.patch``, which leaves out the via at the
+track end of each line stub and which LVS catches. ``make rules`` runs the
+project's own deck (``layout/rules.drc``) for the substrate tie distance
+(LU.b) and the wide-metal spacing, and it reports 0 violations.
 
-The near-end swing of the extracted core, in mV (``signoff run
-signoff/txcore.toml``, run ``l2-txcore`` on the extracted layout):
+The near-end swing of the extracted core, in mV, from ``signoff sim
+signoff/txcore.toml txcore_swing --corner CORNER --samples 0``, one corner
+at a time:
 
 ===========  =======  =====  =====  =====
 Figure       typical  slow   fast   cold
 ===========  =======  =====  =====  =====
-least        507.4    433.7  497.5  411.8
-largest      512.9    491.5  505.3  518.1
+least        493.8    448.3  476.5  427.3
+largest      502.5    483.6  487.7  511.0
 ===========  =======  =====  =====  =====
 
 The specification's window is 200 to 550 mV, and the core meets it at every
-corner. The wiring of each switching net and the link figures with the core
-extracted are in the note on the wiring load.
+corner.
+
+Link at the slow corner
+-----------------------
+
+The figures below are from ``signoff sim signoff/sagrel.toml prbs7 --corner
+slow --samples 0 -j 1``, with the core extracted from this layout and the
+window resistor of 8.2 um. The receiver is simulated from its schematic. The
+budget column is the stage budget of SAGREL architecture, section Delay at
+the slow corner with the core drawn.
+
+===================  =========  ======
+Figure               Extracted  Budget
+===================  =========  ======
+errors               0          0
+delay_ns             2.768      2.0
+stage_share_ns       0.420      0.30
+stage_window_ns      0.900      0.55
+stage_close_ns       0.303      0.15
+stage_far_ns         0.981      0.45
+stage_rx_ns          0.355      0.45
+window_spread_pct    17.8       10
+setup_ns             2.231      1.0
+q_tx_pc              0.0904
+===================  =========  ======
+
+The link reads every bit, and the vdd_tx charge at slow is 0.090 pC per bit.
+Every stage but the receiver is over its budget. The window spread of 18 %
+(0.865 ns for a rising and 0.900 ns for a falling edge, 0.764 ns for a
+single bit) comes with the leaves, in which each edge takes its window gate
+supply from the MPG of one driver, so a window after a single bit waits for
+the pull-up of the bit before. The note on the delay at slow with the core
+drawn gives the other corners and the attempts.

@@ -1,7 +1,11 @@
 Extracted core at the slow corner
 =================================
 
-The extracted core of the current layout reads every bit at the slow corner,
+This note covers the previous layout of the core, drawn for the first
+pulse generator and driver. The note on the transmitter core layout gives
+the wiring and the slow-corner figures of the current one.
+
+The extracted core of that layout reads every bit at the slow corner,
 and the core alone meets the near-end swing rows at slow and cold. The
 figures below name the run that made them, and each comes from the layout
 extracted by the sign-off tool.

@@ -1,16 +1,20 @@
 Wiring load of the core layout
 ==============================
 
+This note covers the previous layout of the core, drawn for the first
+pulse generator and driver. The note on the transmitter core layout gives
+the wiring and the slow-corner figures of the current one.
+
 The switching nets of the core are driven by gates of 0.3 to 2.4 um, and the
 schematic estimated 3 to 6 fF of wiring on each. This note gives the wiring
-that the layout really puts on them, how the current layout keeps it down,
+that the layout really puts on them, how that layout keeps it down,
 and what the link reads with the core extracted.
 
 Redrawn core
 ------------
 
 The wiring below comes from ``signoff extract signoff/txcore.toml txcore`` on
-the current layout, summed over every extracted capacitor of the net. The
+that layout, summed over every extracted capacitor of the net. The
 first column is the second layout of the core, drawn for the first pulse
 generator and driver, as extracted by the same command.
 
@@ -31,7 +35,7 @@ up_b (each driver)         12               11.7             NAND4
 sense (each driver)        not recorded     14.3             sensing inverter
 =========================  ===============  ===============  ==================
 
-Values are in fF. In the current core, d and dd_b go to one driver each
+Values are in fF. In that core, d and dd_b go to one driver each
 instead of both, and pass_on now also reaches the NOR3 of each driver. Only
 the window and the two up_low nets are at 10 fF or less.
 
@@ -100,7 +104,7 @@ Link with the core extracted
 ----------------------------
 
 The link figures below are from ``signoff sim signoff/sagrel.toml prbs7
---corner CORNER --samples 0`` with the core extracted from the current layout
+--corner CORNER --samples 0`` with the core extracted from that layout
 (runs ``l2-prbs7`` and ``l2-prbs7-slow``), against the same bench on the
 schematic with ``--schematic`` (runs ``l2-prbs7-sch`` and
 ``l2-prbs7-sch-slow``).

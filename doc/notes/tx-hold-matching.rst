@@ -7,7 +7,10 @@ level it had just after the cut-off. Its level rests on the NMOS pair
 move the held level directly, and the loop testbench reads that offset as
 ripple. The row of at most 10 mV is met at every corner on the nominal
 schematic, but not in every sample of a 10-sample mismatch run. Some
-mismatch samples also have no DC operating point. Neither is fixed yet.
+mismatch samples also have no DC operating point. The note on the held-line
+ripple at fast and the sample dummy gives the later fix of the systematic
+part, after which every one of 10 samples at typical meets the row with the
+core extracted (2.06 to 9.17 mV).
 
 What was seen
 -------------

@@ -38,3 +38,7 @@ row ``swing_loop`` at slow stays on the list of open items. The sampling
 instant needs to follow the settling of the line rather than a fixed delay,
 for example by releasing the store once the near and far ends have
 equalised, which is a change of the hold scheme.
+
+With the later window gate, core and receiver, and the sample dummy at
+0.4 um, the row is met at every corner with the core extracted (note on the
+held-line ripple at fast and the sample dummy).

@@ -37,3 +37,13 @@ slow      0           25.35
 fast      0           14.68
 cold      0           22.89
 ========  ==========  ==========
+
+Later change
+------------
+
+The window gate that opens the pass gates one or two gates after ``d`` no
+longer has the ``up_low`` inputs. Without any wait it read 42 ps of overlap
+per bit at slow and 333 ps at cold (save1010 on the schematic with 8 fF of
+wiring per net, see the note on the window gate). Each branch of the window
+gate is now supplied through a PMOS gated by the pull-up gate that must let
+go, and the overlap reads 0 ps at every corner in the same runs.

@@ -6,13 +6,16 @@ coin cell, at 200 Mb/s over two on-chip lines of 2 pF and 500 ohm each. The
 transmitter drives the lines to about 0.45 V with all-NMOS push-pull drivers.
 At every data transition, NMOS pass gates join the two lines for a short
 window, so the line that rises starts from about mid-swing and part of its
-charge comes from the line that falls. The window opens only once both
-pull-up gates are low, and each driver takes its new state only once the pass
-gates are off. A ratioed sensing inverter cuts each pull-up off near 0.45 V,
-and a sampled hold path in the driver then keeps the high line at the level
-it reached. A self-biased Bazes receiver turns the small swing back into CMOS
-levels. Two PMOS source followers lift its inputs to about half the supply,
-and a MIM capacitor across each follower carries the edges. The figure that
+charge comes from the line that falls. One complex gate on the data and its
+RC-delayed copy opens and closes the window, and the gate drivers of both
+line drivers are supplied from the inverse of the pass gates' gate, so each
+driver takes its new state only once the pass gates are off. A ratioed
+sensing inverter cuts each pull-up off near 0.45 V, and a sampled hold path
+in the driver then keeps the high line at the level it reached. A
+self-biased Bazes receiver turns the small swing back into CMOS levels. Its
+PMOS pair takes the lines directly and its NMOS pair takes them through two
+PMOS source followers, and a MIM capacitor from in_p to the bias node moves
+the bias with each edge. The figure that
 matters is supply charge per bit.
 
 A real-number SystemVerilog model of driver, lines and receiver
@@ -23,87 +26,104 @@ datasheet, with the tester procedure and the main curves, is
 
 ```
             +------------------------------ txcore (drawn) -------------------------------+
- d  ------->| rhigh/MIM delay -> dd_del, dd_del_b;  window = AOI22(d, dd_b, dd_del, ...)   |
- rc_en ---->| pass_on = and(window, rc_en, up_low_p, up_low_n)                              |
+ d  ------->| rhigh/MIM delay -> dd_del, dd_del_b;  window = xor(d, dd_del) in one gate    |
+ rc_en ---->| pass_on = window through a switch on rc_en; pass_off = not(pass_on)           |
             |  driver p: pull-up on and(d, dd_del, sense_p, pass_off) --+-- line_p --+--[1p-500R-1p]--+
             |  sense_inv p (ratioed) <-------------------------------------+           |                |
-            |  pass_gate halves (pass_on) between line_p and line_n                    |   rx: followers with
-            |  sense_inv n (ratioed) <-------------------------------------+           |   MIM bypass, Bazes
-            |  driver n: pull-up on and(dd_b, dd_del_b, sense_n, pass_off) +-- line_n -+--[1p-500R-1p]--+ core, inverter --> rxout
+            |  pass_gate halves (pass_on) between line_p and line_n                    |   rx: Bazes core, PMOS
+            |  sense_inv n (ratioed) <-------------------------------------+           |   pair on the lines, NMOS
+            |  driver n: pull-up on and(dd_b, dd_del_b, sense_n, pass_off) +-- line_n -+--[1p-500R-1p]--+ pair via followers --> rxout
             +--------------------------------------------------------------------------------+
 ```
 
 ## Results
 
-Each figure below names its testbench. The schematic columns come from
-`signoff sim signoff/sagrel.toml prbs7 save1010 loop startup rx --corner
-typical,slow,fast,cold --samples 0 --schematic`. The drawn leaves of the core
-carry no wire loads there, because their layout now gives them, so these
-columns leave out the wiring of the core and read optimistic. The extracted
-columns come from `signoff run signoff/sagrel.toml`, with the core drawn and
-extracted (capacitance only) and the receiver from its schematic with its
-estimated wire loads. The receiver testbench does not contain the core, so
-its two columns agree. The lines are ideal pi models, as the specification
-defines them.
+Each figure below names its testbench. Every figure comes from the link with
+the transmitter core drawn and extracted (capacitance only) and the receiver
+from its schematic with its estimated wire loads, one testbench at one
+corner: `signoff sim signoff/sagrel.toml BENCH --corner CORNER --samples 0`
+(`--samples 10` for prbs7, save1010 and loop at typical). The receiver
+testbench does not contain the core. The lines are ideal pi models, as the
+specification defines them. The corners are typical (tt, 1.2 V, 27 C), slow
+(ss, 1.08 V, 85 C, wcs passives), fast (ff, 1.32 V, 0 C, bcs passives) and
+cold (ss, 1.08 V, 0 C, wcs passives).
 
-| Figure (testbench) | Limit | typical, schematic | typical, extracted | slow, schematic | slow, extracted | fast, schematic | fast, extracted | cold, schematic | cold, extracted |
-|---|---|---|---|---|---|---|---|---|---|
-| PRBS7 errors at 200 Mb/s (prbs7) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Bits compared (prbs7) | at least 127 | 127 | 127 | 127 | 127 | 127 | 127 | 127 | 127 |
-| Supply charge per bit, pC (prbs7) | 1.4 at typical | 0.479 | 0.609 | 0.418 | 0.522 | 0.569 | 0.726 | 0.420 | 0.490 |
-| vdd_drv, vdd_tx, vdd_rx charge per bit, pC (prbs7) |  | 0.312, 0.097, 0.070 | 0.339, 0.199, 0.072 | 0.300, 0.081, 0.037 | 0.322, 0.162, 0.038 | 0.310, 0.120, 0.139 | 0.353, 0.244, 0.130 | 0.312, 0.077, 0.031 | 0.304, 0.155, 0.031 |
-| Far-end swing, mV (prbs7) | 200 to 550 | 445 to 460 | 503 to 520 | 432 to 456 | 387 to 496 | 418 to 439 | 497 to 513 | 429 to 491 | 364 to 521 |
-| Delay d to rxout, ns (prbs7) | 2.0 at slow | 1.86 | 2.37 | 2.85 | 3.71 | 1.35 | 1.67 | 3.99 | 4.87 |
-| Stages: share, pull-up, far end, receiver, ns (prbs7) |  | 0.25, 0.74, 0.40, 0.59 | 0.39, 1.15, 0.34, 0.62 | 0.38, 1.06, 0.50, 0.99 | 1.02, 1.69, 0.69, 1.04 | 0.18, 0.51, 0.36, 0.39 | 0.27, 0.77, 0.33, 0.41 | 0.58, 1.23, 0.51, 1.98 | 1.08, 1.91, 0.46, 2.08 |
-| Setup and hold margin at the capture edge, ns (prbs7) |  | 3.14, 1.79 | 2.63, 2.24 | 2.15, 2.55 | 1.29, 3.35 | 3.65, 1.33 | 3.33, 1.63 | 1.01, 3.36 | 0.13, 4.11 |
-| Saving of recycling, 1010, % (save1010) | 20 at typical, 12 | 23.87 | 21.85 | 26.97 | 18.05 | 16.75 | 15.03 | 26.96 | 22.20 |
-| Pass gate on while a pull-up conducts, ps per bit (save1010) | 0, project row | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Share window, ps (save1010) |  | 593 | 858 | 820 | 1217 | 405 | 576 | 994 | 1448 |
-| Far-end ripple after cut-off, mV (loop) | 10 | 2.89 | 3.50 | 4.70 | 10.36 | 13.47 | 3.38 | 11.50 | 9.90 |
-| Receiver start-up, ns (startup) | 500 | 29.2 | 29.0 | 59.1 | 58.5 | 14.5 | 14.9 | 154.8 | 154.3 |
-| Receiver current, mean and worse state, uA (rx) | 40, project rows | 9.0, 11.2 | 9.0, 11.2 | 3.9, 4.7 | 3.9, 4.7 | 21.1, 30.7 | 21.1, 30.7 | 4.1, 4.3 | 4.1, 4.3 |
-| Receiver delay, ns (rx) |  | 0.49 | 0.49 | 0.76 | 0.76 | 0.39 | 0.39 | 1.43 | 1.43 |
-| Receiver input capacitance, fF (rx) |  | 16.6 | 16.6 | 21.8 | 21.8 | 13.1 | 13.1 | 20.8 | 20.8 |
-| Receiver gain, dB (rx) |  | 26.3 | 26.3 | 26.1 | 26.1 | 26.2 | 26.2 | 28.6 | 28.6 |
+| Figure (testbench) | Limit | typical | slow | fast | cold |
+|---|---|---|---|---|---|
+| PRBS7 errors at 200 Mb/s (prbs7) | 0 | 0 | 0 | 0 | 0 |
+| Bits compared (prbs7) | at least 127 | 127 | 127 | 127 | 127 |
+| Supply charge per bit, pC (prbs7) | 1.4 at typical | 0.580 | 0.507 | 0.684 | 0.469 |
+| vdd_drv, vdd_tx, vdd_rx charge per bit, pC (prbs7) | vdd_tx 0.12 at typical, project row | 0.377, 0.109, 0.094 | 0.370, 0.090, 0.046 | 0.370, 0.131, 0.183 | 0.347, 0.086, 0.036 |
+| Far-end swing, mV (prbs7) | 200 to 550 | 481 to 502 | 402 to 485 | 463 to 483 | 381 to 509 |
+| Delay d to rxout, ns (prbs7) | 2.0 at slow | 1.84 | 2.77 | 1.34 | 2.98 |
+| Setup and hold margin at the capture edge, ns (prbs7) | setup 1.0, project row | 3.16, 1.82 | 2.23, 2.64 | 3.66, 1.30 | 2.02, 2.87 |
+| Receiver stage in the link, worst and best, ns (prbs7) | 0.45 at slow, project row | 0.25, 0.16 | 0.36, 0.27 | 0.20, 0.10 | 0.46, 0.35 |
+| Window of rising, falling and single-bit edges, ns (prbs7) | | 0.65, 0.67, 0.66 | 0.86, 0.90, 0.76 | 0.45, 0.47, 0.46 | 1.09, 1.12, 0.98 |
+| Saving of recycling, 1010, % (save1010) | 20 at typical, 12; 21 at typical, project row | 22.12 | 17.72 | 17.76 | 22.47 |
+| Recycling overhead on vdd_tx, pC per transition (save1010) | | 0.041 | 0.035 | 0.046 | 0.038 |
+| Share window, rising and falling, ps (save1010) | | 652, 671 | 823, 703 | 454, 466 | 1035, 918 |
+| Pass gate on while a pull-up conducts, ps per bit (save1010) | 0, project row | 0 | 0 | 0 | 0 |
+| Far-end ripple after cut-off, mV (loop) | 10 | 4.23 | 3.54 | 7.99 | 8.59 |
+| Receiver start-up, ns (startup) | 500 | 43.4 | 82.0 | 30.0 | 65.9 |
+| Receiver current, mean and worse state, uA (rx) | 40, project rows | 17.0, 19.6 | 7.4, 9.3 | 34.1, 37.0 | 5.8, 6.5 |
+| Receiver delay, ns (rx) | | 0.20 | 0.29 | 0.17 | 0.28 |
+| Receiver input capacitance, fF (rx) | | 99 | 106 | 89 | 109 |
+| Receiver gain, dB (rx) | | 21.2 | 21.2 | 21.1 | 22.9 |
+
+The stages of the worst transition at slow (prbs7) split the 2.77 ns as
+follows:
+
+| Stage at slow (prbs7) | ns | Budget of the plan, ns |
+|---|---|---|
+| d to pass_on high | 0.42 | 0.30 |
+| window, pass_on high to low | 0.90 | 0.55 |
+| pass_on low to pull-up gate high | 0.30 | 0.15 |
+| pull-up gate high to far-end crossing | 0.98 | 0.45 |
+| far-end crossing to rxout | 0.36 | 0.45 |
 
 Figures that miss a limit are listed in `signoff/pending` with their reason.
-With the core extracted, the delay at slow reads 3.71 ns against 2.0 ns and
-the ripple at slow 10.36 mV against 10 mV. Every other binding row is met at
-every corner. At typical, recycling saves 21.85% of the supply charge of the
-same circuit with `rc_en` low, and the saving is lowest at fast (15.03%),
-where the receiver's current is largest. The delay row is judged at slow
-only and the charge row at typical only.
+The delay at slow reads 2.77 ns against 2.0 ns. Every other row of the
+specification is met at the four corners above and in every mismatch
+sample at typical; the project row on the model's saving misses at cold
+(below), and three crossings outside these corners miss a limit (note on
+the crossings). At typical, recycling saves 22.12% of the supply charge of the
+same circuit with `rc_en` low. The delay row is judged at slow only and the
+charge row at typical only. The note on the delay at slow with the core
+drawn explains the stages and the attempts.
 
 ### Mismatch
 
 | Figure (testbench) | Limit | Result, extracted, 10 samples at typical |
 |---|---|---|
 | PRBS7 errors (prbs7) | 0 in every sample | 0 in every sample |
-| Saving on 1010, % (save1010) | 20 in every sample | 21.06 to 23.19 |
-| Far-end ripple, mV (loop) | 10 in every sample | 2.80 to 18.25, 3 samples over |
+| Saving on 1010, % (save1010) | 20 in every sample | 21.13 to 23.49 |
+| Far-end ripple, mV (loop) | 10 in every sample | 2.06 to 9.17 |
 | Transient operating points (prbs7, save1010, loop) | 0 | 0 in every sample |
-| Receiver offset sigma at 1.08 V, mV (offset, 50 samples, schematic) | 10 | 4.91 |
+| Receiver offset sigma at 1.08 V, mV (offset, 50 samples, schematic) | 10 | 8.3 |
 
 Every simulation puts a 1 pS shunt from each node to ground (note on the
-operating point of a held-high line). The schematic columns were run before
-the shunt was added, and every other figure here comes from runs with it.
+operating point of a held-high line).
 
 ### Model
 
 The model bench fits the real-number model to block runs of the extracted
-core and the receiver at each corner, then runs the transistor link and the
-model on the same records (`signoff sim signoff/sagrel.toml model --corner C
---samples 0`).
+core and the receiver at each corner, takes its share from the 1010
+transistor links, then runs the transistor link and the model on the same
+records (`signoff sim signoff/sagrel.toml model --corner C --samples 0`).
 
 | Figure (model bench) | Limit | typical | slow | fast | cold |
 |---|---|---|---|---|---|
-| Charge per bit, transistors and model, pC | | 0.609, 0.628 | 0.522, 0.511 | 0.726, 0.749 | 0.490, 0.492 |
-| Model against transistors, % | 10 | 3.20 | 2.09 | 3.07 | 0.36 |
+| Charge per bit, transistors and model, pC | | 0.580, 0.587 | 0.507, 0.523 | 0.684, 0.700 | 0.469, 0.475 |
+| Model against transistors, % | 10 | 1.27 | 3.26 | 2.39 | 1.23 |
 | Model errors in 1,010 PRBS7 periods | 0 | 0 | 0 | 0 | 0 |
 | Compared bits of the long record | at least 127,000 | 128,262 | 128,262 | 128,262 | 128,262 |
-| Saving on 1010, transistors and model, % | | 21.85, 21.27 | 18.05, 23.11 | 15.03, 16.38 | 22.20, 23.64 |
-| Far-end swing, delay and rise time, mV and ns | | 513, 1.81, 2.36 | 492, 2.63, 4.01 | 502, 1.29, 1.49 | 518, 2.82, 5.23 |
-| Receiver delay, ns | | 0.62 | 1.04 | 0.40 | 2.07 |
+| Saving on 1010, transistors and model, % | 2 points apart, project row | 22.12, 21.89 | 17.72, 17.23 | 17.76, 17.58 | 22.47, 20.47 |
+| Far-end swing, delay and rise time, mV and ns | | 493, 1.60, 2.22 | 478, 2.37, 3.93 | 473, 1.12, 1.36 | 508, 2.59, 5.33 |
+| Receiver delay, ns | | 0.23 | 0.32 | 0.19 | 0.40 |
+
+The model's 1010 saving misses its project row at cold by 0.002 points,
+because its logic charge per edge comes from isolated edges, while on 1010
+at cold each window waits for the previous pull-up and is shorter.
 
 ### Self-test logic
 
@@ -122,21 +142,22 @@ at 200 MHz with a 5% derate, early and late:
 ### The drawn core alone
 
 `signoff run signoff/txcore.toml` passes DRC, LVS and extraction and ends
-with SIGNOFF PASS. The core measures 5,439 um2 with 462 fF of extracted
-wiring, and the own rule deck (`make rules`) finds no LU.b or wide-metal
+with SIGNOFF PASS. The core measures 2,518 um2 (75.7 um by 33.3 um), and
+its extracted netlist carries 201 fF of wiring capacitance in all. The
+wiring of each net is listed in the layout note. The own rule deck (`make rules`) finds no LU.b or wide-metal
 spacing violation. Its near-end swing into the two pi lines
 (`txcore_swing`, extracted) reads:
 
 | Corner | typical | slow | fast | cold |
 |---|---|---|---|---|
-| Near-end swing, mV (limit 200 to 550) | 507 to 513 | 434 to 491 | 498 to 505 | 412 to 518 |
+| Near-end swing, mV (limit 200 to 550) | 494 to 502 | 448 to 484 | 476 to 487 | 427 to 511 |
 
 ![Drawn core](doc/txcore.png)
 
-The crossings of the supply, temperature and passive ranges are in
-`doc/notes/crossings.rst`, and the review findings with their covering runs
-in `doc/design_review.rst`. The PRBS7 record at 400 Mb/s (stretch row) reads
-0 errors at typical with the core extracted.
+The crossings of the supply, temperature and passive ranges are in the
+note on the crossings under `doc/notes`, and the review findings with their covering runs
+in `doc/design_review.rst`. The PRBS7 record at 400 Mb/s (stretch row,
+prbs7_400) reads 0 errors at typical with the core extracted.
 
 ## Using the project
 
