@@ -28,7 +28,7 @@ xfar_off near_p_off near_n_off far_p_off far_n_off rxout_off rx_off 0 far_end
 set num_threads=1
 save i(vdrv_on) i(vtx_on) i(vrx_on) i(vdrv_off) i(vtx_off) i(vrx_off) v(tx_on)
 + v(near_p_on) v(near_n_on) v(far_p_on) v(far_n_on) v(far_p_off) v(far_n_off)
-+ v(xtx_on.pass_on) v(xtx_on.xdrv_p.up_gate) v(xtx_on.xdrv_n.up_gate) v(xtx_on.xpulse.window)
++ v(xtx_on.pass_on) v(xtx_on.xdrv_p.up_gate) v(xtx_on.xdrv_n.up_gate)
 tran 5p 120n
 
 * preset every figure so that a failed measure is caught
@@ -42,8 +42,6 @@ let q_tx_off = missing
 let q_rx_off = missing
 let overlap = missing
 let vsup = missing
-let window_rise = missing
-let window_fall = missing
 let pass_up_rise = missing
 let pass_down_rise = missing
 let pass_up_fall = missing
@@ -70,13 +68,10 @@ let up_n_on = (v(xtx_on.xdrv_n.up_gate) - v(near_n_on)) gt 0.3
 let overlap_flag = pass_high * ((up_p_on + up_n_on) gt 0.5)
 meas tran overlap integ overlap_flag from=20n to=120n
 
-* window of the last rising data edge
+* share windows at the pass gates after the last falling and rising data
+* edges
 meas tran vsup find v(tx_on) at=1n
 let half = vsup/2
-meas tran window_rise when v(xtx_on.xpulse.window)=half rise=1 from=114n
-meas tran window_fall when v(xtx_on.xpulse.window)=half fall=1 from=114n
-
-* pass gates on after the last falling and rising data edges
 meas tran pass_up_fall when v(xtx_on.pass_on)=half rise=1 from=109n
 meas tran pass_down_fall when v(xtx_on.pass_on)=half fall=1 from=109n
 meas tran pass_up_rise when v(xtx_on.pass_on)=half rise=1 from=114n
@@ -91,7 +86,7 @@ meas tran p_high_off find v(far_p_off) at=119.8n
 meas tran p_low_off find v(far_p_off) at=114.8n
 
 * check that every measure ran
-foreach name q_drv_on q_tx_on q_rx_on q_drv_off q_tx_off q_rx_off overlap vsup window_rise window_fall pass_up_rise pass_down_rise pass_up_fall pass_down_fall p_high_on p_low_on n_high_on n_low_on p_high_off p_low_off
+foreach name q_drv_on q_tx_on q_rx_on q_drv_off q_tx_off q_rx_off overlap vsup pass_up_rise pass_down_rise pass_up_fall pass_down_fall p_high_on p_low_on n_high_on n_low_on p_high_off p_low_off
   if $name = missing
     echo "save1010: measure $name failed"
     let failed = failed + 1
@@ -112,7 +107,6 @@ if failed = 0
   let saving_pct = 100*(1 - q_on_pc/q_off_pc)
   let overlap_ps = 1e12*overlap/bits
   let overhead_pc = q_tx_on_pc - q_tx_off_pc
-  let window_ps = 1e12*(window_fall - window_rise)
   let window_rise_ps = 1e12*(pass_down_rise - pass_up_rise)
   let window_fall_ps = 1e12*(pass_down_fall - pass_up_fall)
   let swing_p = p_high_on - p_low_on
@@ -130,7 +124,6 @@ if failed = 0
   echo "saving_pct = $&saving_pct"
   echo "overlap_ps = $&overlap_ps"
   echo "overhead_pc = $&overhead_pc"
-  echo "window_ps = $&window_ps"
   echo "window_rise_ps = $&window_rise_ps"
   echo "window_fall_ps = $&window_fall_ps"
   echo "swing_on_mv = $&swing_on_mv"

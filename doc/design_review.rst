@@ -210,7 +210,8 @@ receiver's new front end in the link with the core drawn.
        detecting inverter slows down with the corner while the RC grows
        only 1.2 times. No window that is shorter at slow than at typical
        was found.
-     - ``save1010`` prints ``window_ps`` at every corner.
+     - ``save1010`` prints ``window_rise_ps`` and ``window_fall_ps`` at
+       every corner.
    * - 19
      - At the fast corner the receiver with bypassed followers draws 47.3 uA
        with in_p low and 9.4 uA with in_p high, against the plan's 40 uA,
@@ -299,7 +300,9 @@ receiver's new front end in the link with the core drawn.
        the AOI22 output, not the pass gate. The pull-down overlap measured
        with probes is at most 1 fC per edge.
      - minor
-     - Not changed, because nothing fails.
+     - The overlap figure is not changed, because nothing fails. The
+       window figures ``window_rise_ps`` and ``window_fall_ps`` read
+       ``pass_on``, and ``window_ps`` is gone.
      - ``save1010`` at every corner.
    * - 27
      - The held level at cold depends on the supply order, 0.508 V with
