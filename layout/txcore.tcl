@@ -613,10 +613,10 @@ set tiers {
                 {sense xmps vdd_tx xmpa3 up_b xmpa4 vdd_tx xmpa2 up_b}}
             {riser 11.89 {down_gate sense}}
             {vdd_tx {vss xmnu up_gate xmnu vss} {pass_off xmpu up_gate xmpu pass_off}}
-            {riser 16.56 {up_gate}}
+            {riser 18.96 {up_gate}}
             {vdd_drv {vss xmht3 ~hold_t2 xmht2 ~hold_t1 xmht1 hold_s}
                 {vdd_drv xmhu3 hold_gate xmhu2 vdd_drv xmhu1 hold_gate}}
-            {riser 26.92 {hold_s hold_gate}}
+            {riser 29.32 {hold_s hold_gate}}
         }
     }
     line {
@@ -627,18 +627,19 @@ set tiers {
         }
         half {
             {riser 11.89 {down_gate sense}}
-            {vdd_tx {vss sense.xmn1 sense sense.xmn1 vss} {vdd_tx sense.xmp1 sense . .}}
-            {riser 16.56 {up_gate}}
+            {vdd_tx {vss sense.xmn1 sense sense.xmn1 vss sense.xmn1 sense sense.xmn1 vss sense.xmn1 sense sense.xmn1 vss} {vdd_tx sense.xmp1 sense . . . . . . . . . .}}
+            {riser 18.96 {up_gate}}
             {- {line xmnpd vss xmnpd line xmnpu vdd_drv xmnpu line xmnpu vdd_drv xmnpu line}}
             {vdd_tx {release xmrn1 vss xmrn3 release xmrn2 vss xmsn sample}
                 {release xmrp3 ~release_s2 xmrp2 ~release_s1 xmrp1 vdd_tx xmsp sample}}
             {vdd_tx {vss xmcn sample_b} {vdd_tx xmcp sample_b}}
-            {riser 26.92 {hold_s hold_gate}}
+            {riser 29.32 {hold_s hold_gate}}
             {vdd_drv {hold_d xmha hold_s xmhb hold_gate . .}
                 {hold_d xmhl vdd_drv+ xmhm hold_gate xmhp hold_d}}
             {vdd_drv {line xms ref xmsd ref xmsl vss+}
                 {vdd_drv xmhs ~hold_src xmh line . .}}
-            {stack 36.64 {ref}}
+            {vdd_drv {hold_k xmkd vss xmhk line} {hold_k xmhm2 vdd_drv . .}}
+            {stack 42.64 {ref}}
         }
     }
 }
@@ -650,7 +651,7 @@ set tracks {
         window 4 window_s3 1 window_supply_n 5 window_supply_p 6}
     logic {d 0 dd_b 1 sense 2 dd_del 4 dd_del_b 4 up_gate 3 pass_on 3 up_b 5 window_supply_n 5 window_supply_p 5 pass_off 6 hold_gate 6 hold_s 0 down_gate 0}
     line {line_n 4 line_p 5 pass_on 0 sense 1 vdd_drv 6 vss 0 down_gate 0 hold_d 7 hold_gate 3
-        hold_s 2 ref 2 release 3 sample 0 sample_b 1 up_gate 2}
+        hold_s 2 ref 2 release 3 sample 0 sample_b 1 up_gate 2 hold_k 1}
 }
 set sides {
     right {main xdrv_n sense xsense_n pass xpass_b}
