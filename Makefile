@@ -11,7 +11,7 @@ TXCORE_LEAVES := pulse_gen driver sense_inv pass_gate
 
 .PHONY: all deps netlists layout png rules link test tcltest signoff clean crossings
 .PHONY: plots plot-runs plot-draw
-.PHONY: prbs7 save1010 offset startup loop prbs7_400 rx model selftest flow
+.PHONY: prbs7 save1010 offset startup loop idle prbs7_400 rx model selftest flow
 
 all: netlists layout
 
@@ -53,7 +53,7 @@ rules: layout
 	tclsh layout/check_rules.tcl build/layout/txcore.gds
 
 # one bench at one corner
-prbs7 save1010 offset startup loop prbs7_400 rx model: netlists layout
+prbs7 save1010 offset startup loop idle prbs7_400 rx model: netlists layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # A missed row is printed, and only a run that gave no figures fails,
@@ -76,8 +76,8 @@ flow:
 	tclsh flow/run_flow.tcl
 
 # each block's shortest bench once at the crossings, outside CI
-CROSSINGS := cold,ff_low_hot,fast,ss_high_hot,ss_bcs,ff_wcs
-CROSSING_BENCHES := rx loop save1010 startup prbs7
+CROSSINGS := cold,ff_low_hot,fast,ss_high_hot,ss_high_cold,ss_bcs,ff_wcs
+CROSSING_BENCHES := rx loop save1010 startup prbs7 idle
 JOBS ?= 4
 
 crossings: netlists layout

@@ -30,6 +30,7 @@ let early = missing
 let ref_level = missing
 let held = missing
 let peak = missing
+let lowest = missing
 let low_max = missing
 
 meas tran vsup find v(tx) at=5n
@@ -37,13 +38,14 @@ meas tran vsup find v(tx) at=5n
 meas tran early find v(far_p) at=20n
 * the sampled reference once the sample is released
 meas tran ref_level find v(xtx.xdrv_p.ref) at=30n
-* the level at the end of the idle, and its highest point from 2 ns after the edge
+* the level at the end of the idle, and its extremes from 10 ns after the edge
 meas tran held find v(far_p) at=20.01u
-meas tran peak max v(far_p) from=12n to=20.01u
+meas tran peak max v(far_p) from=20n to=20.01u
+meas tran lowest min v(far_p) from=20n to=20.01u
 * the other line, held low through the same idle
 meas tran low_max max v(far_n) from=20n to=20.01u
 
-foreach name vsup early ref_level held peak low_max
+foreach name vsup early ref_level held peak lowest low_max
   if $name = missing
     echo "idle: measure $name failed"
     let failed = failed + 1
@@ -53,12 +55,14 @@ end
 if failed = 0
   let held_mv = 1000*held
   let peak_mv = 1000*peak
+  let lowest_mv = 1000*lowest
   let early_mv = 1000*early
   let ref_mv = 1000*ref_level
   let climb_mv = 1000*(held - early)
   let low_mv = 1000*low_max
   echo "held_mv = $&held_mv"
   echo "peak_mv = $&peak_mv"
+  echo "lowest_mv = $&lowest_mv"
   echo "early_mv = $&early_mv"
   echo "ref_mv = $&ref_mv"
   echo "climb_mv = $&climb_mv"

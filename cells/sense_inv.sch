@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {11.4u/0.13u, 6 fingers: static trip 0.31 V, 0.40 V at ss, 1.32 V, 0 C, so a line settles below 550 mV there} 70 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1 w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1 w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l5 sig_type=std_logic lab=line}
 C {lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}

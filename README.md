@@ -193,7 +193,7 @@ prints the open items and its own time, and ends with a line of the form
 | `make rules` | runs the own rule deck (LU.b and the wide-metal spacing rules) on the drawn core |
 | `make png` | draws `doc/txcore.png` from the layout with KLayout |
 | `make link` | runs the PRBS7 link at 200 Mb/s at the typical corner and prints its figures |
-| `make prbs7`, `save1010`, `offset`, `startup`, `loop`, `prbs7_400`, `rx`, `model` | runs one testbench at one corner without mismatch (`CORNER=slow`, default `typical`) |
+| `make prbs7`, `save1010`, `offset`, `startup`, `loop`, `idle`, `prbs7_400`, `rx`, `model` | runs one testbench at one corner without mismatch (`CORNER=slow`, default `typical`) |
 | `make selftest` | runs the self-checking testbench and the reset test of the self-test logic in Icarus |
 | `make flow` | takes the self-test logic through the OpenROAD flow and prints its slacks and violations |
 | `make plots` | runs the benches behind the datasheet's curves and draws them into `doc/`, outside CI |
