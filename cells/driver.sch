@@ -279,15 +279,15 @@ C {lab_pin.sym} 920 1430 0 0 {name=l176 sig_type=std_logic lab=hold_k}
 C {lab_pin.sym} 920 1370 0 0 {name=l177 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 920 1400 0 0 {name=l178 sig_type=std_logic lab=vdd_drv}
 T {0.15u/1u: copies the line-side current of the pair, as MHL} 970 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MKD w=0.75u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MKD w=3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1400 0 0 {name=l179 sig_type=std_logic lab=hold_k}
 C {lab_pin.sym} 1220 1370 0 0 {name=l180 sig_type=std_logic lab=hold_k}
 C {lab_pin.sym} 1220 1430 0 0 {name=l181 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1400 0 0 {name=l182 sig_type=std_logic lab=vss}
-T {0.75u/1u: diode, five times MHK} 1270 1440 0 0 0.2 0.2 {}
+T {3u/1u: diode, twenty times MHK} 1270 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1400 0 0 {name=MHK w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1400 0 0 {name=l183 sig_type=std_logic lab=hold_k}
 C {lab_pin.sym} 1520 1370 0 0 {name=l184 sig_type=std_logic lab=line}
 C {lab_pin.sym} 1520 1430 0 0 {name=l185 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1400 0 0 {name=l186 sig_type=std_logic lab=vss}
-T {0.15u/1u: sinks a fifth of the pair's line-side current, 60 to 100 nA, so MH always sources and a held line cannot climb on its leakage} 1570 1440 0 0 0.2 0.2 {}
+T {0.15u/1u: sinks a twentieth of the pair's line-side current, so MH always sources and a held line cannot climb on its leakage, while the loop still sees mostly its load} 1570 1440 0 0 0.2 0.2 {}

@@ -17,10 +17,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=line}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {11.4u/0.13u, 6 fingers: static trip 0.31 V, 0.40 V at ss, 1.32 V, 0 C, so a line settles below 550 mV there} 70 40 0 0 0.2 0.2 {}
+T {11.4u/0.13u, 6 fingers: pulls sense down soon after the trip, so a line settles below 550 mV at ss, 1.32 V, 0 C} 70 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1 w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l5 sig_type=std_logic lab=line}
 C {lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {0.15u/2u: about 2 uA crowbar while the line is held high} 370 40 0 0 0.2 0.2 {}
+T {0.15u/1u: static trip 0.33 V, 0.42 V at ss, 1.32 V, 0 C, 0.23 V at ff, 1.08 V, 85 C; 1.3 uA crowbar while the line is high} 370 40 0 0 0.2 0.2 {}

@@ -638,8 +638,8 @@ set tiers {
                 {hold_d xmhl vdd_drv+ xmhm hold_gate xmhp hold_d}}
             {vdd_drv {line xms ref xmsd ref xmsl vss+}
                 {vdd_drv xmhs ~hold_src xmh line . .}}
-            {vdd_drv {hold_k xmkd vss xmhk line} {hold_k xmhm2 vdd_drv . .}}
-            {stack 42.64 {ref}}
+            {vdd_drv {line xmhk vss xmkd hold_k xmkd vss} {. . vdd_drv xmhm2 hold_k . .}}
+            {stack 44.08 {ref}}
         }
     }
 }
