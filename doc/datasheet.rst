@@ -4,13 +4,14 @@ SAGREL low-swing link
 SAGREL carries one bit lane of a sensor-to-processor bus across an SG13G2
 die at 200 Mb/s with as little supply charge per bit as it can. The
 transmitter drives a differential pair of on-chip lines (2 pF and 500 ohm
-each) to about 0.45 V with all-NMOS push-pull drivers. At every data
+each) to about 0.44 V with all-NMOS push-pull drivers. At every data
 transition, NMOS pass gates join the two lines for a short window, so the
 line that rises starts from about mid-swing and part of its charge comes from
 the line that falls. One complex gate on d and its RC-delayed copy opens and
 closes the window, and each line driver takes its new state only once the
 pass gates are off. A ratioed sensing inverter cuts each pull-up off near
-0.45 V, and a sampled hold path then keeps the high line at that level. At
+0.44 V, and a sampled hold path then keeps the high line at that level,
+sourcing current against a small sink of its own. At
 the far end, a self-biased Bazes receiver turns the small swing back into
 CMOS levels. Its PMOS pair takes the lines directly and its NMOS pair takes
 them through two PMOS source followers. A PRBS7 loopback self-test
@@ -41,7 +42,14 @@ vss          all        ground
 
 vdd_drv, vdd_tx and vdd_rx are separate pins so that you can measure each
 part of the charge on its own. In a product they can share the 1.2 V core
-supply.
+supply. The far-end level follows vdd_tx, which sets the trip of the sensing
+inverters and the drive of the pull-up gates, more than vdd_drv. With
+vdd_tx at 1.32 V and vdd_drv at 1.08 V at ss and 0 C, the PRBS7 swing reads
+506 to 525 mV and a line held through a 20 us idle 512 to 527 mV, so each
+pin keeps the whole range (the prbs7 and idle decks of ``signoff sim
+signoff/sagrel.toml prbs7_crossings idle_crossings --corner slow --at
+vdd=1.32 --at temp=0`` with the vdd_drv source set to 1.08 V, core
+extracted).
 
 Operating conditions
 --------------------
@@ -64,7 +72,7 @@ Normal operation
 You tie rc_en high and drive d with the bit stream. Each bit appears on rxout
 after the delay in the results below, and you take bit k on rxout at the
 next bit clock edge, one full bit after launch. Idle lines cost no switching
-charge. A held line draws only the top-ups of its hold path and the
+charge. A held line draws the bias current of its hold path and the
 receiver's bias.
 
 With rc_en low the pass gates stay off and the link still works, with a
@@ -117,51 +125,57 @@ wcs passives).
      - 0
    * - Supply charge per bit, pC (prbs7; model)
      - 1.4 at typical
-     - 0.580, 0.587
-     - 0.507, 0.523
-     - 0.684, 0.700
-     - 0.469, 0.475
+     - 0.556, 0.566
+     - 0.485, 0.490
+     - 0.664, 0.685
+     - 0.467, 0.483
    * - vdd_drv, vdd_tx, vdd_rx charge per bit, pC (prbs7)
      - vdd_tx 0.12 at typical
-     - 0.377, 0.109, 0.094
-     - 0.370, 0.090, 0.046
-     - 0.370, 0.131, 0.183
-     - 0.347, 0.086, 0.036
+     - 0.340, 0.118, 0.099
+     - 0.341, 0.096, 0.048
+     - 0.326, 0.146, 0.192
+     - 0.338, 0.092, 0.037
    * - Model charge against the transistor link, % (model)
      - 10
-     - 1.27
-     - 3.26
-     - 2.39
-     - 1.23
+     - 1.78
+     - 1.02
+     - 3.17
+     - 3.39
    * - Far-end swing, mV (prbs7; model swing)
      - 200 to 550
-     - 481 to 502, 493
-     - 402 to 485, 478
-     - 463 to 483, 473
-     - 381 to 509, 508
+     - 431 to 448, 441
+     - 402 to 446, 440
+     - 403 to 419, 411
+     - 381 to 483, 479
+   * - Far-end level through a 20 us idle, lowest and highest, mV (idle)
+     - 200 to 550
+     - 436, 446
+     - 436, 452
+     - 396, 415
+     - 477, 488
    * - Delay d to rxout, ns (prbs7)
      - 2.0 at slow
-     - 1.84
-     - 2.77
-     - 1.34
-     - 2.98
+     - 1.83
+     - 2.72
+     - 1.33
+     - 2.95
    * - Setup margin at the capture edge, ns (prbs7)
      - 1.0
-     - 3.16
-     - 2.23
-     - 3.66
-     - 2.02
+     - 3.17
+     - 2.27
+     - 3.67
+     - 2.05
    * - Saving of recycling on 1010, % (save1010; model)
      - 20 at typical, 12
-     - 22.12, 21.89
-     - 17.72, 17.23
-     - 17.76, 17.58
-     - 22.47, 20.47
+     - 21.38, 21.12
+     - 21.67, 20.96
+     - 15.77, 15.58
+     - 22.43, 21.66
    * - Recycling overhead on vdd_tx, pC per transition (save1010)
      -
-     - 0.041
-     - 0.035
-     - 0.046
+     - 0.040
+     - 0.036
+     - 0.045
      - 0.038
    * - Model errors in 1,010 PRBS7 periods (model)
      - 0
@@ -171,16 +185,16 @@ wcs passives).
      - 0 in 128,262 bits
    * - Far-end ripple of a held line, mV (loop)
      - 10
-     - 4.23
-     - 3.54
-     - 7.99
-     - 8.59
+     - 1.97
+     - 3.47
+     - 6.26
+     - 3.37
    * - Receiver start-up, ns (startup)
      - 500
-     - 43.4
+     - 43.3
      - 82.0
-     - 30.0
-     - 65.9
+     - 27.6
+     - 66.1
    * - Receiver current, mean and worse state, uA (rx)
      - 40
      - 17.0, 19.6
@@ -195,21 +209,45 @@ wcs passives).
      - 109
 
 The delay splits into five stages. At slow, the worst transition of prbs7
-takes 0.42 ns from d to the opening of the pass gates, 0.90 ns of share
-window, 0.30 ns until the pull-up gate rises, 0.98 ns until the far ends
-cross and 0.36 ns in the receiver. The window is 0.65 to 0.67 ns at
-typical, and after a single bit at slow it is 0.76 ns instead of 0.86 to
-0.90 ns, because it waits for the pull-up of the bit before.
+takes 0.38 ns from d to the opening of the pass gates, 0.91 ns of share
+window, 0.31 ns until the pull-up gate rises, 0.85 ns until the far ends
+cross and 0.40 ns in the receiver. The window is 0.65 to 0.67 ns at
+typical and 0.87 to 0.90 ns at slow, 0.88 ns after a single bit there.
 
-At typical the 0.580 pC per bit splits into 0.377 pC on vdd_drv (the line
-charge), 0.109 pC on vdd_tx (the transmitter logic) and 0.094 pC on vdd_rx
-(the receiver's bias). Recycling costs the logic 0.041 pC per transition
-and saves 0.345 pC of line charge on 1010 there.
+At typical the 0.556 pC per bit splits into 0.340 pC on vdd_drv (the line
+charge), 0.118 pC on vdd_tx (the transmitter logic) and 0.099 pC on vdd_rx
+(the receiver's bias). Recycling costs the logic 0.040 pC per transition
+and saves 0.315 pC of line charge on 1010 there.
 
-The model's 1010 saving is within 0.5 points of the transistors at typical,
-slow and fast, and 2.00 points low at cold, where each window of 1010 waits
-for the previous pull-up and the model, which takes its logic charge from
-isolated edges, charges a whole window.
+The model's 1010 saving is within 0.8 points of the transistors' at every
+corner.
+
+Each of typical, slow and fast MOS, with its own passives, also runs the
+PRBS7 record and the 20 us idle at 1.08 and 1.32 V and at 0 and 85 C
+(``prbs7_crossings`` and ``idle_crossings``, core extracted):
+
+=========================  ========================  =================================
+MOS, supply, temperature   PRBS7 far-end swing, mV   Idle level, lowest, highest, mV
+=========================  ========================  =================================
+tt, 1.08 V, 0 C            428 to 451                442, 454
+tt, 1.08 V, 85 C           379 to 400                331, 402
+tt, 1.32 V, 0 C            455 to 471                458, 468
+tt, 1.32 V, 85 C           405 to 420                346, 417
+ss, 1.08 V, 0 C            381 to 483                477, 488
+ss, 1.08 V, 85 C           402 to 446                436, 452
+ss, 1.32 V, 0 C            507 to 526                512, 525
+ss, 1.32 V, 85 C           457 to 475                462, 476
+ff, 1.08 V, 0 C            390 to 406                384, 404
+ff, 1.08 V, 85 C           337 to 352                229, 349
+ff, 1.32 V, 0 C            403 to 419                396, 415
+ff, 1.32 V, 85 C           358 to 372                257, 367
+=========================  ========================  =================================
+
+The highest level comes with slow MOS, 1.32 V and 0 C, where the sensing
+inverters trip highest and the pull-up overshoots most. At 85 C the store
+of the hold path droops and a held line follows it. Over a long idle such a
+line falls to the static trip of its sensing inverter, 0.23 V at ff,
+1.08 V, 85 C, and the sensing loop then tops it up.
 
 The charge per bit rises with the supply at typical process and 27 C
 (prbs7, extracted core, ``make plots``).
@@ -234,15 +272,17 @@ Ten fixed-seed mismatch samples at typical, with the core extracted:
 Figure (testbench)                          Limit                 Result
 ==========================================  ====================  ===============================
 PRBS7 errors (prbs7)                        0 in every sample     0 in every sample
-Saving on 1010, % (save1010)                20 in every sample    21.13 to 23.49
-Far-end ripple, mV (loop)                   10 in every sample    2.06 to 9.17                   
+Saving on 1010, % (save1010)                20 in every sample    21.38 to 22.58
+Far-end ripple, mV (loop)                   10 in every sample    2.54 to 10.15, 1 over
 Receiver offset sigma at 1.08 V, mV         10                    8.3 (50 samples, schematic)
 ==========================================  ====================  ===============================
 
 The PRBS7, saving and ripple figures come from ``signoff sim
 signoff/sagrel.toml BENCH --corner typical --samples 10``, and the offset
 from the ``offset`` testbench with 50 samples at 1.08 V. The 50 samples
-spread from -28.2 to 10.4 mV.
+spread from -28.2 to 10.4 mV. The held level follows the offset of the
+hold path's pair and mirror, with a sigma of 7 to 12 mV, so the ripple
+with mismatch misses its row.
 
 .. image:: offset_histogram.png
 
@@ -250,26 +290,25 @@ Crossings
 ---------
 
 Each block's shortest testbench was also run once at the crossings of the
-supply, temperature and passive ranges that the four corners leave out
-(``make crossings``, core extracted, no mismatch; table in the note on the
-crossings). PRBS7 reads 0 errors at every crossing, the far-end swing stays
-within 381 to 534 mV, and start-up stays under 68 ns. Three crossings miss
-a limit:
+supply, temperature and passive ranges that the four corners leave out:
+ff at 1.08 V and 85 C, ss at 1.32 V and 85 C, ss at 1.32 V and 0 C, ss with
+bcs passives and ff with wcs passives (``make crossings``, core extracted,
+no mismatch; table in the note on the crossings). PRBS7 reads 0 errors at
+every crossing, the 1010 saving stays at 13.11% or more, and start-up stays
+under 68 ns. Two crossings miss a limit, both on the ripple of a held line
+against 10 mV:
 
-- ss with bcs passives at 1.08 V and 85 C: the 1010 saving reads 6.95%
-  against 12%, because the window after a single bit shrinks to 0.38 ns and
-  the share ends early, and a held line ripples by 11.72 mV against 10 mV.
-- ff at 1.08 V and 85 C: a held line ripples by 16.04 mV against 10 mV.
-- ff at 1.32 V and 0 C with wcs passives: a held line ripples by 11.73 mV
-  against 10 mV.
+- ff at 1.08 V and 85 C: 17.16 mV, mostly a steady fall of the held level
+  with its droop.
+- ss with bcs passives at 1.08 V and 85 C: 11.44 mV.
 
 Start-up
 --------
 
 The receiver is self-biased and starts on its own in both supply orders.
 Start-up is measured from the later supply at 90% to a correct rxout and a
-receiver current within 10% of its final value. At typical it takes 9.3 ns
-and 4.3 ns (data 0 and 1) when vdd_rx comes first, and 13.6 ns and 43.4 ns
+receiver current within 10% of its final value. At typical it takes 7.3 ns
+and 3.7 ns (data 0 and 1) when vdd_rx comes first, and 13.3 ns and 43.3 ns
 when the transmitter supplies come first (startup). The worst of the four
 corners is slow, with 82.0 ns.
 
@@ -349,8 +388,8 @@ locked   error_count  Meaning
 The drawn core
 --------------
 
-The transmitter core measures 2,518 um2 (75.7 um by 33.3 um), and its
-extracted netlist carries 201 fF of wiring capacitance. The lines leave it
+The transmitter core measures 3,013 um2 (90.6 um by 33.3 um), and its
+extracted netlist carries 223 fF of wiring capacitance. The lines leave it
 as mirror images about its centre line. Its own sign-off (``signoff run
 signoff/txcore.toml``) passes DRC, LVS and extraction.
 
@@ -362,22 +401,22 @@ Misses
 These figures miss a limit and are listed with their reasons among the open
 items of the sign-off (``signoff/pending``):
 
-- The delay at slow is 2.77 ns with the core extracted, against 2.0 ns. The
-  share window and the far-end stage take 1.88 ns together there, and
+- The delay at slow is 2.72 ns with the core extracted, against 2.0 ns. The
+  share window and the far-end stage take 1.76 ns together there, and
   shortening the window only moves time into the far-end stage.
-- The model's 1010 saving at cold is 2.002 points from the transistors'
-  against the project's 2 points.
+- In 10 mismatch samples at typical a held line ripples by up to 10.15 mV
+  against the project's 10 mV, because the held level follows the offset
+  of the hold path's pair and mirror.
 - The receiver's tail recovers in 15 to 20 ns, so its stage moves with the
-  data history, from 253 to 337 ps at slow.
+  data history, from 272 to 401 ps at slow.
 - A pulse on d shorter than the share window leaves a held line shared down
   and undriven for more than 14.5 ns at slow.
 - At ff, 1.32 V and 85 C, outside the four corners, the receiver's worse
   idle state draws 39.84 uA against 40 uA.
 - The crossings above that miss a limit.
-- The saving at typical reads 22.12% against the stretch goal of 25%.
+- The saving at typical reads 21.38% against the stretch goal of 25%.
 - In 10 mismatch samples at cold, outside the mismatch corner of the
-  sign-off, a held line ripples by up to 19.09 mV, and one sample falls
-  back to a transient operating point in ngspice.
+  sign-off, a held line ripples by up to 12.91 mV, 3 samples over 10 mV.
 
 The receiver's stage of 0.45 ns at slow holds in the link, where the far
 ends keep a common mode of 0.23 to 0.25 V. At a common mode of 0.45 V it

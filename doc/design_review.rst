@@ -13,7 +13,9 @@ review of the drawn core, the model and the logic, and findings 40 to 44
 from the review of the plan change for the slow delay, the held line and
 the bus. Findings 45 to 49 come from the review of the transmitter's
 window gate on its schematic, and findings 50 to 56 from the review of the
-receiver's new front end in the link with the core drawn.
+receiver's new front end in the link with the core drawn. Finding 57 is the
+swing at slow MOS and 1.32 V, and findings 58 to 60 come from the review of
+its fix, the wider sensing NMOS and the sink in the hold path.
 
 .. list-table::
    :header-rows: 1
@@ -582,3 +584,38 @@ receiver's new front end in the link with the core drawn.
      - minor
      - Open, for the crosstalk testbenches of the bus.
      - None yet.
+   * - 57
+     - At ss, 1.32 V, 0 C the far end reached 578 mV on PRBS7 and 590 mV
+       after a 20 us hold.
+     - minor
+     - A wider sensing NMOS, and a hold path that also sinks current.
+     - ``prbs7`` and ``idle`` at every crossing.
+   * - 58
+     - The wider sensing NMOS lowered the static trip at every corner, to
+       200 mV at ff, 1.08 V, 85 C. There the store of a held line droops,
+       and the line fell to the trip within 20 us and was topped up there,
+       2 mV above the 200 mV floor.
+     - serious
+     - The sensing PMOS is 0.15u/1u instead of 0.15u/2u, which lifts the
+       trip by about 20 mV at every corner.
+     - ``idle_crossings`` at 1.08 and 1.32 V, 0 and 85 C for typical, slow
+       and fast MOS, rows on its lowest level.
+   * - 59
+     - loop with 10 samples at typical read 1.31 to 23.46 mV, 2 samples over
+       10 mV, where the core before read 2.06 to 9.17 mV. At cold 5 of 10
+       samples were over. With the final sizes it reads 2.54 to 10.15 mV,
+       1 sample over, and 2.36 to 12.91 mV at cold, 3 over.
+     - serious
+     - Open. On the schematic the same 10 samples give a level sigma of
+       7.3 mV now against 11.3 mV before, and at cold 4.15 to 20.40 mV
+       against 4.74 to 25.24 mV, so the spread comes from the hold pair and
+       its mirror in both cores. A hold with 1.7 mV sigma is open work.
+     - ``loop`` with 10 samples at typical (row ``loop_mismatch``, on the
+       list of open items) and at cold (item ``hold_dc_state``).
+   * - 60
+     - The idle bench read the held level at one instant, so a line that
+       touched 202 mV in the idle read 316 mV, and no row ran ff at 85 C.
+     - serious
+     - The bench prints the lowest and highest level from 10 ns after the
+       edge to the end of the idle, and rows judge both at every crossing.
+     - ``idle`` and ``idle_crossings``.

@@ -13,57 +13,66 @@ Crossing       MOS      Supply    Temp      Passives
 =============  =======  ========  ========  ==========
 ff_low_hot     ff       1.08 V    85 C      bcs
 ss_high_hot    ss       1.32 V    85 C      wcs
+ss_high_cold   ss       1.32 V    0 C       wcs
 ss_bcs         ss       1.08 V    85 C      bcs
 ff_wcs         ff       1.32 V    0 C       wcs
 =============  =======  ========  ========  ==========
 
+The far-end swing on PRBS7 and the level of a line held through a 20 us
+idle are also rows of ``signoff run signoff/sagrel.toml`` at every crossing
+of 1.08 and 1.32 V with 0 and 85 C for typical, slow and fast MOS with their
+own passives (``prbs7_crossings`` and ``idle_crossings``). The README and
+the datasheet give that table.
+
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on the design
-with the smaller sample dummy in the driver (note on the held-line ripple
-at fast and the sample dummy). Figures in bold miss the specification's limit or a project row.
-The rows that the configuration judges at one corner only (delay at slow,
+Every figure below comes from one run of ``make crossings`` on the core with
+the 11.4 um sensing NMOS and the sink in the hold path (note on the swing at
+slow MOS and 1.32 V). Figures in bold miss the specification's limit. The
+rows that the configuration judges at one corner only (delay at slow,
 vdd_tx charge and the saving margin at typical, the receiver stage at slow)
 are printed by the run at every crossing and not judged here.
 
-==============================  =======  ==========  =======  ===========  =========  =======
-Figure (testbench)              cold     ff_low_hot  fast     ss_high_hot  ss_bcs     ff_wcs
-==============================  =======  ==========  =======  ===========  =========  =======
-PRBS7 errors (prbs7)            0        0           0        0            0          0
-Far-end swing, mV (prbs7)       381-509  390-409     463-483  512-534      414-486    464-486
-Delay, ns (prbs7)               2.98     1.70        1.34     1.91         2.61       1.59
-Setup margin, ns (prbs7)        2.02     3.30        3.66     3.09         2.39       3.41
-Window rise, fall, single, ns   1.09,    0.44,       0.45,    0.71,        0.52,      0.79,
-(prbs7)                         1.12,    0.45,       0.47,    0.74,        0.54,      0.78,
-                                0.98     0.45        0.46     0.73         0.38       0.78
-Receiver stage, ns (prbs7)      0.46     0.28        0.20     0.26         0.32       0.23
-Charge per bit, pC (prbs7)      0.469    0.543       0.684    0.618        0.573      0.653
-Saving on 1010, % (save1010)    22.47    15.54       17.76    22.98        **6.95**   21.83
-Overlap, ps per bit (save1010)  0        0           0        0            0          0
-Ripple, mV (loop)               8.59     **16.04**   7.99     2.49         **11.72**  **11.73**
-Held level, mV (loop)           497.0    379.6       470.0    521.1        463.9      477.5
-Start-up, ns (startup)          65.9     36.7        30.0     56.9         67.0       38.1
-Receiver current, uA (rx)       5.8      16.8        34.1     19.1         7.7        33.0
-Receiver worse state, uA (rx)   6.5      19.7        37.0     22.7         9.7        34.2
-==============================  =======  ==========  =======  ===========  =========  =======
+==============================  =======  ==========  =======  ===========  ============  =========  =======
+Figure (testbench)              cold     ff_low_hot  fast     ss_high_hot  ss_high_cold  ss_bcs     ff_wcs
+==============================  =======  ==========  =======  ===========  ============  =========  =======
+PRBS7 errors (prbs7)            0        0           0        0            0             0          0
+Far-end swing, mV (prbs7)       381-483  337-352     403-419  457-475      507-526       413-447    406-424
+Idle level, mV (idle)           477-488  229-349     396-415  462-476      512-525       437-454    402-418
+Delay, ns (prbs7)               2.95     1.68        1.33     1.90         1.99          2.55       1.59
+Setup margin, ns (prbs7)        2.05     3.32        3.67     3.10         3.00          2.45       3.40
+Window rise, fall, single, ns   1.09,    0.45,       0.46,    0.71,        0.87,         0.52,      0.79,
+(prbs7)                         1.13,    0.45,       0.47,    0.75,        0.90,         0.54,      0.78,
+                                0.98     0.45        0.46     0.73         0.88          0.53       0.78
+Receiver stage, ns (prbs7)      0.46     0.31        0.22     0.29         0.28          0.35       0.25
+Charge per bit, pC (prbs7)      0.467    0.515       0.664    0.591        0.597         0.537      0.637
+Saving on 1010, % (save1010)    22.43    14.60       15.77    22.02        25.90         13.11      19.31
+Overlap, ps per bit (save1010)  0        0           0        0            0             0          0
+Ripple, mV (loop)               3.37     **17.16**   6.26     1.59         5.51          **11.44**  9.80
+Held level, mV (loop)           474.3    323.2       406.8    461.4        517.8         426.7      412.2
+Start-up, ns (startup)          66.1     36.0        27.6     56.0         44.0          67.0       35.5
+Receiver current, uA (rx)       5.8      16.8        34.1     19.1         17.9          7.7        33.0
+Receiver worse state, uA (rx)   6.5      19.7        37.0     22.7         20.4          9.7        34.2
+==============================  =======  ==========  =======  ===========  ============  =========  =======
+
+The idle level is the lowest and highest far-end level from 10 ns after the
+edge to the end of the 20 us idle.
 
 Misses
 ------
 
-- At ss with bcs passives the saving on 1010 reads 6.95% against 12%. The
-  rhigh and MIM delay of the window gate is shortest with bcs passives
-  while the gates of the opening path are slowest at ss and 85 C, so the
-  window after a single bit shrinks to 0.38 ns (0.52 to 0.54 ns after a
-  run) and the share ends before the lines meet (finding 24 of the review
-  table). The same run reads 0 errors and a setup margin of 2.39 ns.
-- The held line ripples by 16.04 mV at ff, 1.08 V, 85 C, by 11.72 mV at ss
-  with bcs passives and by 11.73 mV at ff with wcs passives, against 10 mV.
-  The hold path samples its level at a fixed delay after the cut-off, while
-  at these crossings the near end still moves then (note on the loop
-  ripple after the first cut-off); the late ripple stays under 4.1 mV in all three runs.
+The held line ripples by 17.16 mV at ff, 1.08 V, 85 C and by 11.44 mV at ss
+with bcs passives, against 10 mV. At ff, 1.08 V, 85 C the store of the hold
+path droops by about 50 mV per us, and the line follows it under the
+1.2 uA load, so most of the ripple is a steady fall (3.80 mV in the last
+100 ns). At ss with bcs passives the hold samples its level at a fixed
+delay after the cut-off while the near end still moves (note on the loop
+ripple after the first cut-off). Both misses stay on the list of open
+items.
 
-The largest far-end swing at ss, 1.32 V, 85 C reads 534 mV, now within
-550 mV; the earlier core read 555.7 mV there. The misses above are not
-mended yet. Each stays on the list of open items, and the cases are kept in
-the crossings configuration for the next run.
+The 1010 saving at ss with bcs passives now reads 13.11% against 12%, with
+the window after a single bit at 0.53 ns, and the held line at ff, 1.32 V,
+0 C with wcs passives ripples by 9.80 mV, so these two earlier misses are
+met on this core. The largest far-end swing, 526 mV at ss, 1.32 V, 0 C, is
+within 550 mV.

@@ -4,13 +4,13 @@ Transmitter core layout
 The driver core (txcore) is drawn by ``layout/txcore.tcl`` in Magic, and
 ``make layout`` writes ``build/layout/txcore.gds`` together with
 ``build/netlist/txcore.spice``, the schematic that LVS compares it with.
-``make png`` draws ``doc/txcore.png`` from the GDS. The core measures 75.7 um
-by 33.3 um (2518 um2). It is drawn for the transmitter leaves in which each
+``make png`` draws ``doc/txcore.png`` from the GDS. The core measures 90.6 um
+by 33.3 um (3013 um2). It is drawn for the transmitter leaves in which each
 driver supplies one series branch of the window gate through MPG
 (window_supply), and MNX pulls up_gate low from the input of the other
 driver (a_b), with MPW1-4 of 3.5 um.
 
-The script has 822 lines, against 934 for the earlier core of 5,439 um2.
+The script has 823 lines, against 934 for the earlier core of 5,439 um2.
 The area is about half of the earlier core's, but the script is not: it
 still reads the device sizes from the netlisted leaves, places the stacks
 from a table and assigns the Metal1 tracks itself, as the earlier script
@@ -111,39 +111,38 @@ are for the window resistor of 8.2 um.
 =================  ========  =================  ========
 Net                fF        Net                fF
 =================  ========  =================  ========
-dd_del_b           10.7      sample             3.7
-dd_b               10.4      hold_s             3.7
-d                  10.3      sample_b           3.6
-dd_del             9.4       window_supply_p    3.6
-up_gate            8.7       up_b               3.5
-pass_off           8.0       delay_1            2.9
-sense              7.8       release            2.5
+dd_del_b           11.0      sample             3.6
+dd_b               10.6      hold_s             3.6
+d                  10.5      sample_b           3.6
+dd_del             9.8       window_supply_p    3.6
+sense              9.1       up_b               3.5
+up_gate            9.1       hold_d             3.0
+pass_off           8.7       delay_1            2.9
+down_gate          6.9       release            2.5
 pass_on            6.7       window_s3          2.3
-down_gate          6.4       hold_d             2.1
-window             6.0       rc_en_b            1.6
-hold_gate          5.4       rc_en              1.1
-window_supply_n    5.0       window_s1          0.1
-ref                4.2       window_s2          0.1
+window             6.0       hold_k             2.3
+hold_gate          5.4       rc_en_b            1.6
+window_supply_n    5.0       rc_en              1.1
+ref                4.9       window_s1          0.1
 =================  ========  =================  ========
 
-The lines carry 14.4 fF (line_p) and 13.8 fF (line_n) of wiring beside the
-1 pF of each near end. The series nodes inside the gates carry under 0.1 fF.
+The lines carry 16.1 fF (line_p) and 15.4 fF (line_n) of wiring beside the
+1 pF of each near end. The series nodes inside the gates carry under 0.1 fF,
+and the core carries 223 fF of wiring in all.
 
-Five nets are over the 8 fF that SAGREL architecture (Delay at the slow
+Seven nets are over the 8 fF that SAGREL architecture (Delay at the slow
 corner with the core drawn) sets for every switching net: the four driver
-inputs and up_gate. Each input reaches ten to fourteen devices in two
-tiers, and the poly of every paired gate crosses the whole channel between
-the rows, which is 4.2 um in the middle tier because that tier needs seven
-tracks. d and dd_b also cross the centre line of the middle
-tier to the MNX of the other driver, which adds about 7 um of Metal1 to
-each. up_gate runs from MNX and MPG at the start of each driver to the
-pull-up gate driver and its corridor, about 11 um. pass_off, on Metal3
-along the middle tier, is at 7.98 fF. With the previous leaves, which
-had no MNX or MPG, the same layout gave 7.3 fF on pass_off and 8.4 to
-9.8 fF on the inputs, against 11.7 and 9.2 to 11.0 fF before the pass_off
-inverter moved to the middle tier. Bringing every net under
-8 fF with the new leaves would need a lower middle-tier channel and MNX
-placed nearer the centre line.
+inputs, up_gate, sense and pass_off. Each input reaches ten to fourteen
+devices in two tiers, and the poly of every paired gate crosses the whole
+channel between the rows, which is 4.2 um in the middle tier because that
+tier needs seven tracks. d and dd_b also cross the centre line of the
+middle tier to the MNX of the other driver, which adds about 7 um of Metal1
+to each. up_gate runs from MNX and MPG at the start of each driver to the
+pull-up gate driver and its corridor, about 11 um. sense rises from the six
+fingers of the sensing NMOS in the upper tier to the NAND3 and MPS in the
+middle tier. pass_off runs on Metal3 along the middle tier. Bringing every
+net under 8 fF would need a lower middle-tier channel, MNX placed nearer
+the centre line and the sensing inverter beside the NAND3.
 
 Checks and results
 ------------------
@@ -163,8 +162,8 @@ at a time:
 ===========  =======  =====  =====  =====
 Figure       typical  slow   fast   cold
 ===========  =======  =====  =====  =====
-least        493.8    448.3  476.5  427.3
-largest      502.5    483.6  487.7  511.0
+least        443.9    438.5  416.3  425.9
+largest      450.3    445.1  424.0  483.6
 ===========  =======  =====  =====  =====
 
 The specification's window is 200 to 550 mV, and the core meets it at every
@@ -173,31 +172,32 @@ corner.
 Link at the slow corner
 -----------------------
 
-The figures below are from ``signoff sim signoff/sagrel.toml prbs7 --corner
-slow --samples 0 -j 1``, with the core extracted from this layout and the
-window resistor of 8.2 um. The receiver is simulated from its schematic. The
-budget column is the stage budget of SAGREL architecture, section Delay at
-the slow corner with the core drawn.
+The figures below are from ``signoff run signoff/sagrel.toml`` (prbs7 at
+slow), with the core extracted from this layout and the window resistor of
+8.2 um. The receiver is simulated from its schematic. The budget column is
+the stage budget of SAGREL architecture, section Delay at the slow corner
+with the core drawn.
 
 ===================  =========  ======
 Figure               Extracted  Budget
 ===================  =========  ======
 errors               0          0
-delay_ns             2.768      2.0
-stage_share_ns       0.420      0.30
-stage_window_ns      0.900      0.55
-stage_close_ns       0.303      0.15
-stage_far_ns         0.981      0.45
-stage_rx_ns          0.355      0.45
-window_spread_pct    17.8       10
-setup_ns             2.231      1.0
-q_tx_pc              0.0904
+delay_ns             2.725      2.0
+stage_share_ns       0.376      0.30
+stage_window_ns      0.905      0.55
+stage_close_ns       0.309      0.15
+stage_far_ns         0.851      0.45
+stage_rx_ns          0.401      0.45
+window_spread_pct    4.2        10
+setup_ns             2.275      1.0
+q_tx_pc              0.0958
 ===================  =========  ======
 
-The link reads every bit, and the vdd_tx charge at slow is 0.090 pC per bit.
-Every stage but the receiver is over its budget. The window spread of 18 %
-(0.865 ns for a rising and 0.900 ns for a falling edge, 0.764 ns for a
-single bit) comes with the leaves, in which each edge takes its window gate
-supply from the MPG of one driver, so a window after a single bit waits for
-the pull-up of the bit before. The note on the delay at slow with the core
-drawn gives the other corners and the attempts.
+The link reads every bit, and the vdd_tx charge at slow is 0.096 pC per bit.
+Every stage but the receiver is over its budget. The window is 0.869 ns for
+a rising and 0.905 ns for a falling edge and 0.883 ns for a single bit. At
+cold the spread is 15% (0.981 ns for a single bit against 1.092 and
+1.127 ns), because each edge takes its window gate supply from the MPG of
+one driver, so a window after a single bit waits for the pull-up of the bit
+before. The note on the delay at slow with the core drawn gives the other
+corners and the attempts.

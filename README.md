@@ -3,15 +3,17 @@
 SAGREL is a differential low-swing link with charge recycling on IHP SG13G2.
 It carries the sensor-to-processor bus of a wearable SoC that runs from a
 coin cell, at 200 Mb/s over two on-chip lines of 2 pF and 500 ohm each. The
-transmitter drives the lines to about 0.45 V with all-NMOS push-pull drivers.
+transmitter drives the lines to about 0.44 V with all-NMOS push-pull drivers.
 At every data transition, NMOS pass gates join the two lines for a short
 window, so the line that rises starts from about mid-swing and part of its
 charge comes from the line that falls. One complex gate on the data and its
 RC-delayed copy opens and closes the window, and the gate drivers of both
 line drivers are supplied from the inverse of the pass gates' gate, so each
 driver takes its new state only once the pass gates are off. A ratioed
-sensing inverter cuts each pull-up off near 0.45 V, and a sampled hold path
-in the driver then keeps the high line at the level it reached. A
+sensing inverter cuts each pull-up off near 0.44 V, and a sampled hold path
+in the driver then keeps the high line at the level it reached, sourcing
+current into it against a small sink that is a twentieth of its pair
+current. A
 self-biased Bazes receiver turns the small swing back into CMOS levels. Its
 PMOS pair takes the lines directly and its NMOS pair takes them through two
 PMOS source followers, and a MIM capacitor from in_p to the bias node moves
@@ -42,7 +44,8 @@ Each figure below names its testbench. Every figure comes from the link with
 the transmitter core drawn and extracted (capacitance only) and the receiver
 from its schematic with its estimated wire loads, one testbench at one
 corner: `signoff sim signoff/sagrel.toml BENCH --corner CORNER --samples 0`
-(`--samples 10` for prbs7, save1010 and loop at typical). The receiver
+(`--samples 10` for prbs7, save1010 and loop at typical). The same figures
+come out of `signoff run signoff/sagrel.toml`. The receiver
 testbench does not contain the core. The lines are ideal pi models, as the
 specification defines them. The corners are typical (tt, 1.2 V, 27 C), slow
 (ss, 1.08 V, 85 C, wcs passives), fast (ff, 1.32 V, 0 C, bcs passives) and
@@ -52,41 +55,61 @@ cold (ss, 1.08 V, 0 C, wcs passives).
 |---|---|---|---|---|---|
 | PRBS7 errors at 200 Mb/s (prbs7) | 0 | 0 | 0 | 0 | 0 |
 | Bits compared (prbs7) | at least 127 | 127 | 127 | 127 | 127 |
-| Supply charge per bit, pC (prbs7) | 1.4 at typical | 0.580 | 0.507 | 0.684 | 0.469 |
-| vdd_drv, vdd_tx, vdd_rx charge per bit, pC (prbs7) | vdd_tx 0.12 at typical, project row | 0.377, 0.109, 0.094 | 0.370, 0.090, 0.046 | 0.370, 0.131, 0.183 | 0.347, 0.086, 0.036 |
-| Far-end swing, mV (prbs7) | 200 to 550 | 481 to 502 | 402 to 485 | 463 to 483 | 381 to 509 |
-| Delay d to rxout, ns (prbs7) | 2.0 at slow | 1.84 | 2.77 | 1.34 | 2.98 |
-| Setup and hold margin at the capture edge, ns (prbs7) | setup 1.0, project row | 3.16, 1.82 | 2.23, 2.64 | 3.66, 1.30 | 2.02, 2.87 |
-| Receiver stage in the link, worst and best, ns (prbs7) | 0.45 at slow, project row | 0.25, 0.16 | 0.36, 0.27 | 0.20, 0.10 | 0.46, 0.35 |
-| Window of rising, falling and single-bit edges, ns (prbs7) | | 0.65, 0.67, 0.66 | 0.86, 0.90, 0.76 | 0.45, 0.47, 0.46 | 1.09, 1.12, 0.98 |
-| Saving of recycling, 1010, % (save1010) | 20 at typical, 12; 21 at typical, project row | 22.12 | 17.72 | 17.76 | 22.47 |
-| Recycling overhead on vdd_tx, pC per transition (save1010) | | 0.041 | 0.035 | 0.046 | 0.038 |
-| Share window, rising and falling, ps (save1010) | | 652, 671 | 823, 703 | 454, 466 | 1035, 918 |
+| Supply charge per bit, pC (prbs7) | 1.4 at typical | 0.556 | 0.485 | 0.664 | 0.467 |
+| vdd_drv, vdd_tx, vdd_rx charge per bit, pC (prbs7) | vdd_tx 0.12 at typical, project row | 0.340, 0.118, 0.099 | 0.341, 0.096, 0.048 | 0.326, 0.146, 0.192 | 0.338, 0.092, 0.037 |
+| Far-end swing, mV (prbs7) | 200 to 550 | 431 to 448 | 402 to 446 | 403 to 419 | 381 to 483 |
+| Far-end level through a 20 us idle, lowest and highest, mV (idle) | 200 to 550, project rows | 436, 446 | 436, 452 | 396, 415 | 477, 488 |
+| Delay d to rxout, ns (prbs7) | 2.0 at slow | 1.83 | 2.72 | 1.33 | 2.95 |
+| Setup and hold margin at the capture edge, ns (prbs7) | setup 1.0, project row | 3.17, 1.80 | 2.27, 2.63 | 3.67, 1.27 | 2.05, 2.88 |
+| Receiver stage in the link, worst and best, ns (prbs7) | 0.45 at slow, project row | 0.28, 0.16 | 0.40, 0.27 | 0.22, 0.10 | 0.46, 0.35 |
+| Window of rising, falling and single-bit edges, ns (prbs7) | | 0.65, 0.67, 0.66 | 0.87, 0.90, 0.88 | 0.46, 0.47, 0.46 | 1.09, 1.13, 0.98 |
+| Saving of recycling, 1010, % (save1010) | 20 at typical, 12; 21 at typical, project row | 21.38 | 21.67 | 15.77 | 22.43 |
+| Recycling overhead on vdd_tx, pC per transition (save1010) | | 0.040 | 0.036 | 0.045 | 0.038 |
+| Share window, rising and falling, ps (save1010) | | 654, 674 | 867, 901 | 455, 468 | 1039, 922 |
 | Pass gate on while a pull-up conducts, ps per bit (save1010) | 0, project row | 0 | 0 | 0 | 0 |
-| Far-end ripple after cut-off, mV (loop) | 10 | 4.23 | 3.54 | 7.99 | 8.59 |
-| Receiver start-up, ns (startup) | 500 | 43.4 | 82.0 | 30.0 | 65.9 |
+| Far-end ripple after cut-off, mV (loop) | 10 | 1.97 | 3.47 | 6.26 | 3.37 |
+| Receiver start-up, ns (startup) | 500 | 43.3 | 82.0 | 27.6 | 66.1 |
 | Receiver current, mean and worse state, uA (rx) | 40, project rows | 17.0, 19.6 | 7.4, 9.3 | 34.1, 37.0 | 5.8, 6.5 |
 | Receiver delay, ns (rx) | | 0.20 | 0.29 | 0.17 | 0.28 |
 | Receiver input capacitance, fF (rx) | | 99 | 106 | 89 | 109 |
 | Receiver gain, dB (rx) | | 21.2 | 21.2 | 21.1 | 22.9 |
 
-The stages of the worst transition at slow (prbs7) split the 2.77 ns as
+Each of typical, slow and fast MOS, with its own passives, also runs the
+PRBS7 record and the 20 us idle at 1.08 and 1.32 V and at 0 and 85 C
+(`prbs7_crossings` and `idle_crossings`, project rows against 200 to 550 mV):
+
+| MOS (testbench) | PRBS7 far-end swing, mV | Idle level, lowest and highest, mV |
+|---|---|---|
+| tt, 1.08 V, 0 C / 85 C | 428 to 451 / 379 to 400 | 442, 454 / 331, 402 |
+| tt, 1.32 V, 0 C / 85 C | 455 to 471 / 405 to 420 | 458, 468 / 346, 417 |
+| ss, 1.08 V, 0 C / 85 C | 381 to 483 / 402 to 446 | 477, 488 / 436, 452 |
+| ss, 1.32 V, 0 C / 85 C | 507 to 526 / 457 to 475 | 512, 525 / 462, 476 |
+| ff, 1.08 V, 0 C / 85 C | 390 to 406 / 337 to 352 | 384, 404 / 229, 349 |
+| ff, 1.32 V, 0 C / 85 C | 403 to 419 / 358 to 372 | 396, 415 / 257, 367 |
+
+At 85 C the store of a held line droops, and the line follows it. Over a
+long enough idle it reaches the static trip of its sensing inverter, 0.23 V
+at ff, 1.08 V, 85 C, where the sensing loop tops it up again. The note on
+the swing at slow MOS and 1.32 V gives the cause and the attempts.
+
+The stages of the worst transition at slow (prbs7) split the 2.72 ns as
 follows:
 
 | Stage at slow (prbs7) | ns | Budget of the plan, ns |
 |---|---|---|
-| d to pass_on high | 0.42 | 0.30 |
-| window, pass_on high to low | 0.90 | 0.55 |
-| pass_on low to pull-up gate high | 0.30 | 0.15 |
-| pull-up gate high to far-end crossing | 0.98 | 0.45 |
-| far-end crossing to rxout | 0.36 | 0.45 |
+| d to pass_on high | 0.38 | 0.30 |
+| window, pass_on high to low | 0.91 | 0.55 |
+| pass_on low to pull-up gate high | 0.31 | 0.15 |
+| pull-up gate high to far-end crossing | 0.85 | 0.45 |
+| far-end crossing to rxout | 0.40 | 0.45 |
 
 Figures that miss a limit are listed in `signoff/pending` with their reason.
-The delay at slow reads 2.77 ns against 2.0 ns. Every other row of the
-specification is met at the four corners above and in every mismatch
-sample at typical; the project row on the model's saving misses at cold
-(below), and three crossings outside these corners miss a limit (note on
-the crossings). At typical, recycling saves 22.12% of the supply charge of the
+The delay at slow reads 2.72 ns against 2.0 ns, and the held line's ripple
+with mismatch misses its project row (below). Every other row of the
+specification is met at the four corners above, at the crossings in the
+second table and in every mismatch sample at typical. Two crossings
+outside these corners miss the ripple limit of a held line (note on the
+crossings). At typical, recycling saves 21.38% of the supply charge of the
 same circuit with `rc_en` low. The delay row is judged at slow only and the
 charge row at typical only. The note on the delay at slow with the core
 drawn explains the stages and the attempts.
@@ -96,13 +119,16 @@ drawn explains the stages and the attempts.
 | Figure (testbench) | Limit | Result, extracted, 10 samples at typical |
 |---|---|---|
 | PRBS7 errors (prbs7) | 0 in every sample | 0 in every sample |
-| Saving on 1010, % (save1010) | 20 in every sample | 21.13 to 23.49 |
-| Far-end ripple, mV (loop) | 10 in every sample | 2.06 to 9.17 |
+| Saving on 1010, % (save1010) | 20 in every sample | 21.38 to 22.58 |
+| Far-end ripple, mV (loop) | 10 in every sample, project row | 2.54 to 10.15, 1 sample over |
 | Transient operating points (prbs7, save1010, loop) | 0 | 0 in every sample |
 | Receiver offset sigma at 1.08 V, mV (offset, 50 samples, schematic) | 10 | 8.3 |
 
-Every simulation puts a 1 pS shunt from each node to ground (note on the
-operating point of a held-high line).
+The held level follows the offset of the hold pair and its mirror, whose
+sigma is 7 to 12 mV in this core and in the one before it, so the ripple
+row with mismatch is on the list of open items. Every simulation puts a
+1 pS shunt from each node to ground (note on the operating point of a
+held-high line).
 
 ### Model
 
@@ -113,17 +139,16 @@ records (`signoff sim signoff/sagrel.toml model --corner C --samples 0`).
 
 | Figure (model bench) | Limit | typical | slow | fast | cold |
 |---|---|---|---|---|---|
-| Charge per bit, transistors and model, pC | | 0.580, 0.587 | 0.507, 0.523 | 0.684, 0.700 | 0.469, 0.475 |
-| Model against transistors, % | 10 | 1.27 | 3.26 | 2.39 | 1.23 |
+| Charge per bit, transistors and model, pC | | 0.556, 0.566 | 0.485, 0.490 | 0.664, 0.685 | 0.467, 0.483 |
+| Model against transistors, % | 10 | 1.78 | 1.02 | 3.17 | 3.39 |
 | Model errors in 1,010 PRBS7 periods | 0 | 0 | 0 | 0 | 0 |
 | Compared bits of the long record | at least 127,000 | 128,262 | 128,262 | 128,262 | 128,262 |
-| Saving on 1010, transistors and model, % | 2 points apart, project row | 22.12, 21.89 | 17.72, 17.23 | 17.76, 17.58 | 22.47, 20.47 |
-| Far-end swing, delay and rise time, mV and ns | | 493, 1.60, 2.22 | 478, 2.37, 3.93 | 473, 1.12, 1.36 | 508, 2.59, 5.33 |
-| Receiver delay, ns | | 0.23 | 0.32 | 0.19 | 0.40 |
+| Saving on 1010, transistors and model, % | 2 points apart, project row | 21.38, 21.12 | 21.67, 20.96 | 15.77, 15.58 | 22.43, 21.66 |
+| Far-end swing, delay and rise time, mV and ns | | 441, 1.55, 1.93 | 440, 2.29, 3.35 | 411, 1.08, 1.25 | 479, 2.52, 4.53 |
+| Receiver delay, ns | | 0.25 | 0.36 | 0.21 | 0.43 |
 
-The model's 1010 saving misses its project row at cold by 0.002 points,
-because its logic charge per edge comes from isolated edges, while on 1010
-at cold each window waits for the previous pull-up and is shorter.
+The model's 1010 saving is within 0.8 points of the transistors' at every
+corner.
 
 ### Self-test logic
 
@@ -142,15 +167,15 @@ at 200 MHz with a 5% derate, early and late:
 ### The drawn core alone
 
 `signoff run signoff/txcore.toml` passes DRC, LVS and extraction and ends
-with SIGNOFF PASS. The core measures 2,518 um2 (75.7 um by 33.3 um), and
-its extracted netlist carries 201 fF of wiring capacitance in all. The
+with SIGNOFF PASS. The core measures 3,013 um2 (90.6 um by 33.3 um), and
+its extracted netlist carries 223 fF of wiring capacitance in all. The
 wiring of each net is listed in the layout note. The own rule deck (`make rules`) finds no LU.b or wide-metal
 spacing violation. Its near-end swing into the two pi lines
 (`txcore_swing`, extracted) reads:
 
 | Corner | typical | slow | fast | cold |
 |---|---|---|---|---|
-| Near-end swing, mV (limit 200 to 550) | 494 to 502 | 448 to 484 | 476 to 487 | 427 to 511 |
+| Near-end swing, mV (limit 200 to 550) | 444 to 450 | 438 to 445 | 416 to 424 | 426 to 484 |
 
 ![Drawn core](doc/txcore.png)
 
