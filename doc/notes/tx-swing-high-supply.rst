@@ -108,11 +108,13 @@ twentieth (scratch decks of the loop stimulus). MHK carries no current while the
 is low, and the pair's tail is off whenever the hold is disabled, so the
 sink is off then too.
 
-At 85 C the store droops through leakage, about 40 mV per us at ff, 1.32 V,
-85 C, and the line follows it. Neither MSL (0.15u/0.3u to 8u), the gate of MHB
-nor the dummy MSD is the leak, as scratch runs that changed or removed each
-of them showed. A line held long enough at 85 C falls to the static trip
-and is topped up there, so the trip sets the lowest level of a long idle.
+At 85 C the store droops, about 40 mV per us at ff, 1.08 V, 85 C, and the
+line follows it. MSL carries 2.3 nA there, yet a 3 um long MSL gave a faster
+droop (58 against 42 mV per us), and buffering the gate of MHB or removing
+the dummy MSD did not change it (scratch runs on the schematic), so the
+path is not yet understood. A line held long enough at 85 C falls to the
+static trip and is topped up there, so the trip sets the lowest level of a
+long idle.
 
 Results
 -------
