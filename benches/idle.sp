@@ -11,8 +11,9 @@ vrx rx 0 {vdd}
 vdata data 0 pwl(0 0 10n 0 10.1n {vdd})
 rdata data d 50
 
-* link with recycling on; the held line is loaded only by its line and the
-* receiver, so nothing but the hold path sets its level through the idle
+* link with recycling on
+* The held line is loaded only by its line and the receiver, so nothing but
+* the hold path sets its level through the idle.
 xtx d tx near_p near_n drv tx 0 txcore
 xfar near_p near_n far_p far_n rxout rx 0 far_end
 

@@ -23,4 +23,4 @@ C {lab_pin.sym} 280 0 0 0 {name=l5 sig_type=std_logic lab=line}
 C {lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {0.15u/1u: static trip 0.33 V, 0.42 V at ss, 1.32 V, 0 C, 0.23 V at ff, 1.08 V, 85 C; 1.3 uA crowbar while the line is high} 370 40 0 0 0.2 0.2 {}
+T {0.15u/1u: static trip 0.33 V (0.42 V at ss, 1.32 V, 0 C and 0.23 V at ff, 1.08 V, 85 C), 1.3 uA crowbar while the line is high} 370 40 0 0 0.2 0.2 {}
