@@ -9,8 +9,19 @@ module sagrel_bist_tb;
     localparam int INVERTED = 3;
     localparam int GARBAGE = 4;
 
+    localparam int TYPICAL = 0;
+    localparam int COLD = 1;
+    localparam int ONE_BIT_LATE = 2;
+    localparam int ONE_BIT_LATER = 3;
+
     localparam int LOCK_WINDOW = 64;
     localparam int LATE_START_BITS = 4000;
+    localparam int INJECT_BIT = 1000;
+
+    // Read 1,000 bits after the inject, not at the tester's 127,000, to keep
+    // the run short. error_count never falls without a reset, so a part
+    // that reads 255 here reads it at 127,000 as well.
+    localparam int READ_BIT = 2000;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -25,13 +36,21 @@ module sagrel_bist_tb;
     logic       rxout;
     logic       rxout_typical;
     logic       rxout_cold;
-    logic       cold = 1'b0;
+    logic       rxout_late;
+    logic       rxout_later;
+    int         link_delay = TYPICAL;
     real        far_p;
     real        far_n;
     real        charge_pc;
     real        far_p_cold;
     real        far_n_cold;
     real        charge_pc_cold;
+    real        far_p_late;
+    real        far_n_late;
+    real        charge_pc_late;
+    real        far_p_later;
+    real        far_n_later;
+    real        charge_pc_later;
 
     int         receive_mode = GOOD;
     logic       garbage_drive = 1'b0;
@@ -88,7 +107,40 @@ module sagrel_bist_tb;
         .charge_pc(charge_pc_cold)
     );
 
-    assign rxout = cold ? rxout_cold : rxout_typical;
+    // Links that deliver every bit one bit late, 5.85 ns and 6.25 ns from d
+    // to rxout, so rxout moves after the capture edge that should take it
+    sagrel_link_model #(
+        .far_delay_ns(3.77),
+        .rx_delay_ns(2.08)
+    ) link_late (
+        .d(link_d),
+        .rc_en(1'b1),
+        .rxout(rxout_late),
+        .far_p(far_p_late),
+        .far_n(far_n_late),
+        .charge_pc(charge_pc_late)
+    );
+
+    sagrel_link_model #(
+        .far_delay_ns(4.17),
+        .rx_delay_ns(2.08)
+    ) link_later (
+        .d(link_d),
+        .rc_en(1'b1),
+        .rxout(rxout_later),
+        .far_p(far_p_later),
+        .far_n(far_n_later),
+        .charge_pc(charge_pc_later)
+    );
+
+    always_comb begin
+        case (link_delay)
+            COLD: rxout = rxout_cold;
+            ONE_BIT_LATE: rxout = rxout_late;
+            ONE_BIT_LATER: rxout = rxout_later;
+            default: rxout = rxout_typical;
+        endcase
+    end
 
     always #2.5 clk = ~clk;
 
@@ -168,7 +220,7 @@ module sagrel_bist_tb;
         inject = 1'b0;
         receive_mode = GOOD;
         garbage_drive = 1'b0;
-        cold = 1'b0;
+        link_delay = TYPICAL;
         repeat (3) @(negedge clk);
         expect_true(locked === 1'b0, "locked is not 0 in reset");
         expect_true(error_count === 8'd0, "error_count is not 0 in reset");
@@ -218,7 +270,7 @@ module sagrel_bist_tb;
     task automatic cold_link();
         $display("selftest: good link at the cold corner's delay");
         reset_all();
-        cold = 1'b1;
+        link_delay = COLD;
         enable = 1'b1;
         run_bits(100);
         expect_good_lock("cold link");
@@ -349,6 +401,20 @@ module sagrel_bist_tb;
         expect_true(locked === 1'b1, "dies after lock: lock lost");
     endtask
 
+    // Run the tester procedure on a link whose bits all arrive one bit late
+    task automatic late_link(input int delay, input string name);
+        $display("selftest: every bit one bit late, %s from d to rxout", name);
+        reset_all();
+        link_delay = delay;
+        enable = 1'b1;
+        run_bits(INJECT_BIT);
+        pulse_inject(1);
+        run_bits(READ_BIT - INJECT_BIT - 1);
+        expect_true(!(locked === 1'b1 && error_count === 8'd1),
+            $sformatf("late link %s: passes with locked 1 and error_count 1", name));
+        expect_failed_part({"late link ", name});
+    endtask
+
     initial begin
         // Wait as the tester does after both supplies reach 90%
         $display("selftest: waiting 500 ns for the link to start");
@@ -365,6 +431,8 @@ module sagrel_bist_tb;
         late_receiver();
         idle_gap();
         dies_after_lock();
+        late_link(ONE_BIT_LATE, "5.85 ns");
+        late_link(ONE_BIT_LATER, "6.25 ns");
 
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
