@@ -334,24 +334,27 @@ locked             output     high after 32 consecutive matches, cleared only by
 error_count[7:0]   output     errors counted while locked, saturates at 255
 =================  =========  ====================================================
 
-While unlocked, the checker seeds itself from seven received bits, refuses
-the all-zero seed and re-seeds on every miss. It counts errors only on bits
-launched while enable is high and only once locked, so one inject counts
-exactly one error. When locked has not risen within 64 bits of enable,
-error_count goes to 255, so a late or dead link fails.
+The checker judges each bit taken on rxout at a clock edge against the bit
+that the generator launched one clock earlier, without the inject, so the
+link must deliver every bit within one bit period. It counts consecutive
+matches on bits launched while enable is high and asserts locked after 32
+of them. Once locked it counts a miss on every such bit, so one inject
+counts exactly one error. When locked has not risen within 64 bits of
+enable, error_count goes to 255, so a dead link or one whose bits arrive a
+bit or more late fails.
 
 The self-checking testbench runs the logic around the real-number model in
-Icarus and makes 38,189 comparisons with 0 failures, and the reset test finds
+Icarus and makes 54,217 comparisons with 0 failures, and the reset test finds
 0 unknown outputs after reset (``signoff sim signoff/sagrel.toml selftest``).
-The logic goes through the OpenROAD flow for SG13G2 (``make flow``, 215
+The logic goes through the OpenROAD flow for SG13G2 (``make flow``, 141
 cells) and is timed after routing at 200 MHz with a 5% derate, early and
 late, and rx_data arriving 2.0 ns after the clock edge:
 
 ======================  ====================  ====================
 Slack, ns (flow)        slow, 1.08 V, 125 C   fast, 1.32 V, -40 C
 ======================  ====================  ====================
-Setup                   0.188                 0.657
-Hold                    0.270                 0.115
+Setup                   0.192                 0.660
+Hold                    0.273                 0.116
 ======================  ====================  ====================
 
 The routed design has 0 detailed-route violations.
@@ -378,7 +381,8 @@ locked   error_count  Meaning
 =======  ===========  ======================================================================
 1        1            pass
 0        255          no lock within 64 bits of enable: a line or the receiver is dead, stuck
-                      or inverted, a supply is missing, or the receiver started late
+                      or inverted, a supply is missing, the receiver started late, or every
+                      bit reaches rxout a bit period or more after its launch
 1        255          lock came after the 64 bits, or more than 254 errors: a receiver that
                       started late or a link that fails often
 1        0            the inject was not counted: a fault in the self-test logic

@@ -15,7 +15,8 @@ the bus. Findings 45 to 49 come from the review of the transmitter's
 window gate on its schematic, and findings 50 to 56 from the review of the
 receiver's new front end in the link with the core drawn. Finding 57 is the
 swing at slow MOS and 1.32 V, and findings 58 to 60 come from the review of
-its fix, the wider sensing NMOS and the sink in the hold path.
+its fix, the wider sensing NMOS and the sink in the hold path. Finding 61
+is the latency of the self-test's checker.
 
 .. list-table::
    :header-rows: 1
@@ -74,15 +75,16 @@ its fix, the wider sensing NMOS and the sink in the hold path.
        passes the self-test. A checker seeded during start-up can fail a
        good part.
      - serious
-     - The checker refuses the all-zero seed, locks after 32 matches,
-       re-seeds while unlocked and counts only while locked.
+     - The checker compares each received bit with the bit launched one
+       clock earlier, locks after 32 consecutive matches and counts only
+       while locked.
      - ``selftest`` (``benches/sagrel_bist_tb.sv`` around the real-number
        model): rxout stuck at 0, stuck at 1 and inverted each read 255 and
        never lock, 100 garbage bits before enable then PRBS7 lock with a
        count of 0, an inject before lock is not counted, one inject counts
        exactly 1 and 300 injects give 255. The planted fault
-       ``bist_zero_seed.patch`` (all-zero seed accepted) is caught by the
-       stuck-at-0 case.
+       ``bist_expected_tx.patch`` (expected bit taken from tx_data) is
+       caught by the inject cases.
    * - 7
      - With the transmitter unpowered both lines sit at 0 V, and no supply
        order was named for start-up.
@@ -619,3 +621,10 @@ its fix, the wider sensing NMOS and the sink in the hold path.
      - The bench prints the lowest and highest level from 10 ns after the
        edge to the end of the idle, and rows judge both at every crossing.
      - ``idle`` and ``idle_crossings``.
+   * - 61
+     - A link delivering every bit one bit late (5.85 ns) passed the tester
+       procedure.
+     - minor
+     - The checker judges each bit against the bit launched one clock
+       earlier.
+     - ``selftest``, late links at 5.85 and 6.25 ns.

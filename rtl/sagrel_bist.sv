@@ -22,13 +22,11 @@ module sagrel_bist (
     logic       inject_accepted;
     logic       launched;
 
+    logic       sent;
     logic       rx_bit;
+    logic       expected;
     logic       captured;
-
-    logic [6:0] window;
-    logic [2:0] fill;
     logic [5:0] match_run;
-    logic       predicted;
     logic       hit;
 
     logic [6:0] enabled_bits;
@@ -46,6 +44,7 @@ module sagrel_bist (
         if (!rst_n) begin
             generator <= SEED;
             tx_data <= 1'b0;
+            sent <= 1'b0;
             launched <= 1'b0;
             inject_previous <= 1'b0;
         end else begin
@@ -54,6 +53,7 @@ module sagrel_bist (
             if (enable) begin
                 generator <= {generator[5:0], generator_bit};
                 tx_data <= generator_bit ^ inject_accepted;
+                sent <= generator_bit;
             end
         end
     end
@@ -64,36 +64,27 @@ module sagrel_bist (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rx_bit <= 1'b0;
+            expected <= 1'b0;
             captured <= 1'b0;
         end else begin
             rx_bit <= rx_data;
+            expected <= sent;
             captured <= launched;
         end
     end
 
-    // Checker
-    assign predicted = window[6] ^ window[5];
+    // Judge each received bit against the bit launched one clock before its
+    // capture edge, so a link that delivers its bits a whole bit late never
+    // locks. The run of matches is extended only on a true hit, so that an
+    // unknown rx_data in simulation clears it.
+    assign hit = (rx_bit == expected);
 
-    // The all-zero window is the lock-up state of the register and never
-    // counts as a match. The run of matches is extended only on a true hit,
-    // so that an unknown rx_data in simulation clears it.
-    assign hit = (window != 7'd0) && (rx_bit == predicted);
-
-    // While unlocked the checker hunts on every clock, whether or not
-    // enable is high, so it is already clear of start-up garbage when the
-    // generator starts. Once locked it free-runs and compares only bits
-    // launched while enabled, so a pause in enable keeps it aligned.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            window <= 7'd0;
-            fill <= 3'd0;
             match_run <= 6'd0;
             locked <= 1'b0;
-        end else if (!locked) begin
-            window <= {window[5:0], rx_bit};
-            if (fill != 3'd7) begin
-                fill <= fill + 3'd1;
-            end else if (hit) begin
+        end else if (!locked && captured) begin
+            if (hit) begin
                 if (match_run == 6'(LOCK_MATCHES - 1)) begin
                     locked <= 1'b1;
                 end else begin
@@ -102,8 +93,6 @@ module sagrel_bist (
             end else begin
                 match_run <= 6'd0;
             end
-        end else if (captured) begin
-            window <= {window[5:0], predicted};
         end
     end
 
@@ -125,7 +114,7 @@ module sagrel_bist (
             error_count <= 8'd0;
         end else if (late) begin
             error_count <= 8'hff;
-        end else if (locked && captured && rx_bit != predicted && error_count != 8'hff) begin
+        end else if (locked && captured && rx_bit != expected && error_count != 8'hff) begin
             error_count <= error_count + 8'd1;
         end
     end

@@ -1,12 +1,43 @@
 Self-test checker: start-up garbage, late lock and unknown data
 ===============================================================
 
-The checker of ``sagrel_bist`` keeps a window of the last seven received
-bits. While unlocked it predicts each bit from the window by
-x^7 + x^6 + 1, counts consecutive hits and asserts ``locked`` after 32 of
-them. After lock it free-runs on its own prediction and counts a miss on
-every bit launched while ``enable`` is high. ``error_count`` is forced to 255
-when ``locked`` has not risen within 64 bits of enable.
+The checker of ``sagrel_bist`` judges each bit that it takes on rxout
+against the bit that the generator launched one clock earlier, without the
+inject. It asserts ``locked`` after 32 consecutive matches on bits launched
+while ``enable`` is high, and after lock it counts a miss on every such bit.
+``error_count`` is forced to 255 when ``locked`` has not risen within 64
+bits of enable.
+
+A part whose bits all arrived one bit late passed
+-------------------------------------------------
+
+What was seen
+    A link model with 5.85 ns or 6.25 ns from d to rxout, so that rxout
+    moves after the capture edge that should take its bit, read locked 1
+    and error_count 1 under the tester procedure, a pass. The checker
+    then in place seeded a seven-bit window from the received stream while
+    unlocked and free-ran on its own PRBS7 prediction once locked.
+
+Cause
+    A checker that seeds itself from the received stream locks at any
+    latency. Nothing tied a received bit to the bit launched one clock
+    before its capture edge, so only a delay that straddled the edge gave
+    errors. The testbench's link delays stopped at the cold corner's
+    4.9 ns, and none of its cases delayed the data by a bit.
+
+Fix
+    The launch register keeps the bit that the generator launched, before
+    the inject, and the capture register takes it one clock later beside
+    rx_data. The checker compares the two, so a link that is a bit or more
+    late never makes 32 consecutive matches (PRBS7 against itself shifted
+    by 1 to 126 bits has at most six matches in a row) and reads
+    locked 0 and 255. The window, its all-zero refusal and the hunt before
+    enable are gone. The self-checking testbench runs the tester procedure
+    on both late links and expects locked 0 and 255 (the ``selftest``
+    bench). The planted logic fault, which had accepted the all-zero
+    window, now takes the expected bit from tx_data, so the inject is never
+    counted (``bist_expected_tx.patch``). The routed logic has 141 cells
+    against 182, and its slacks moved by under 4 ps.
 
 Start-up garbage against the late-lock rule
 -------------------------------------------
@@ -25,13 +56,13 @@ Cause
     ``enable``.
 
 Fix
-    The checker hunts on every clock while unlocked, whether or not
-    ``enable`` is high, and the late-lock count runs only on enabled bits.
-    Idle data before enable (``tx_data`` low) is the all-zero window, which
-    is refused, so the checker cannot lock before the generator starts.
-    The testbench drives 100 garbage bits into the link model with
-    ``enable`` low, then raises it, and expects lock within 64 bits and a
-    count of 0.
+    The checker then in place hunted on every clock while unlocked, whether
+    or not ``enable`` was high, and the late-lock count ran only on enabled
+    bits. That checker was replaced by the one above, which compares only
+    bits launched while ``enable`` is high, so garbage before enable is
+    never compared. The testbench still drives 100 garbage bits into the
+    link model with ``enable`` low, then raises it, and expects lock within
+    64 bits and a count of 0.
 
 Unknown received data extended the run of hits
 ----------------------------------------------

@@ -153,15 +153,15 @@ corner.
 ### Self-test logic
 
 `signoff sim signoff/sagrel.toml selftest` runs the self-checking testbench
-around the model in Icarus (38,189 comparisons, 0 failures) and the reset
+around the model in Icarus (54,217 comparisons, 0 failures) and the reset
 test (0 unknown outputs). `signoff sim signoff/sagrel.toml flow` takes the
 logic through the stock OpenROAD flow for SG13G2 and times it after routing
 at 200 MHz with a 5% derate, early and late:
 
 | Figure (flow) | Limit | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|---|
-| Setup slack, ns | 0 | 0.188 | 0.657 |
-| Hold slack, ns | 0 | 0.270 | 0.115 |
+| Setup slack, ns | 0 | 0.192 | 0.660 |
+| Hold slack, ns | 0 | 0.273 | 0.116 |
 | Detailed-route violations | 0 | 0 | |
 
 ### The drawn core alone
